@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each failure met while building the macro, with its cause and the fix. The
+newest are at the end of each section.
+
+Bitcell and sizing study
+------------------------
+
+Deviation vectors lost between sweeps
+   The first study deck saved the kit's delvto in a ``let`` vector, applied the
+   deviation, ran a sweep and then restored from the vector. ngspice reported
+   ``no such vector`` because each ``dc`` makes a new current plot, where the
+   vector no longer exists. The deviation is now written as ``alter
+   @m...[delvto] = @m...[delvto] + dv`` and undone the same way, which keeps
+   the kit's own value without any vector.
+
+Trip point printed twice
+   The trip-point deck printed its figure with ``print`` after ``meas``, which
+   had already printed it, and the study's reader refused two values. The
+   ``print`` was dropped.
+
+Folded curve not refused
+   The SNM extractor sorted each curve by the turned axis before checking that
+   it was single valued, so a curve that folded back passed. It now checks the
+   order in which the sweep gave the points.
+
+Write corner
+   The plan judged writes at fs and -40 C only. The corner scan of the chosen
+   cell put fs at 125 C 3 mV lower (393.7 mV against 396.6 mV), and for the
+   minimum pass gate the write cell sigma at 125 C was the lower one (7.65
+   against 8.29). The study now runs both fs ends and keeps the worse.
+
+Sense amplifier
+---------------
+
+Current-starved chain gave no delay
+   The first delay chain starved each stage through a 0.42/4 NMOS foot held on
+   by vdd. The foot's channel capacitance took the output charge at once, so
+   the chain barely delayed sen and the latch split at sen's half swing was
+   only 13 to 15 mV. The delay now comes from a 0.42/1.5 PMOS pull-up charging
+   long gates, which gives the most delay per femtofarad switched.
+
+Latch too slow to resolve
+   With a 1/0.3 PMOS pair and detectors with a 0.42/0.5 pull-up, both latch
+   nodes sagged to about 0.8 V at ss, -40 C, and the detectors needed a node
+   below about 0.1 V. A 1/0.15 pair and detectors of 0.42/0.15 pull-up against
+   0.84 pull-down fixed both.
+
+Chain over its charge budget
+   The first cut drew 23.3 fF of supply charge a read, because the isolation
+   devices and the tail were 2 um wide on sen. Both are now 1 um, which gives
+   19.3 fF at tt, 1.8 V, within the 20 fF allowed.
+
+Shorter chain lost the split
+   A chain 0.2 ns shorter cut the split to 13 to 56 mV at ff, 1.95 V, -40 C,
+   where sen comes only 0.28 ns after the wordline. The longer chain stays.
+
+Offset bench decisions
+   Deciding each bisection step from dout at a fixed time failed on one sample
+   (tt, -40 C, 1.5 V), where the latch sat 2 to 3 ns near its metastable point
+   and the output latch had started at mid-rail. The bench now decides from
+   the latch nodes, checks dout only where the latch resolved, and sets .ic on
+   hold and holdb before each step. In ngspice control lines a ``>`` is output
+   redirection, so comparisons use ``gt``, and loop state lives in the const
+   plot because vectors made after a ``tran`` vanish with its plot. ``meas``
+   results go to /dev/null so that only offset_mv is printed as a figure. A
+   step of 20 ps halved the run time against 10 ps, and the offsets agreed
+   within one bisection step (0.06 mV) on 7 samples.
