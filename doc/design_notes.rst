@@ -67,3 +67,19 @@ Offset bench decisions
    results go to /dev/null so that only offset_mv is printed as a figure. A
    step of 20 ps halved the run time against 10 ps, and the offsets agreed
    within one bisection step (0.06 mV) on 7 samples.
+
+Row decoder and write driver
+----------------------------
+
+Wordline still open when the write driver let go
+   In the first decoder the wordline fell to 10 % only after the write
+   driver's local we had fallen to 90 %, late by 0.09 ns at ss, -40 C, 0.07 ns
+   at fs, 125 C and 0.02 ns at sf, 125 C. The wl_en falling path (NAND3 wl_en
+   pull-up 0.42, driver pull-down 0.84, wl_en buffer 0.42/0.84 then 1.0/2.0)
+   used up the 0.5 ns between the wl_en and we edges. No bit was written wrong,
+   because the released bitline already matched the cell, but the margin was
+   gone. The NAND3's wl_en PMOS is now 0.64, the driver NMOS 1.26 and the
+   wl_en buffer 0.64/1.26 then 1.5/2.5. The wordline now closes at least
+   0.08 ns ahead at every corner, still rises in 0.72 ns at ss, and the change
+   costs 26 fJ a cycle at tt. A long-channel pull-down in the we buffer, tried
+   first, moved we by only 0.01 to 0.04 ns.

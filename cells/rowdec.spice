@@ -1,0 +1,43 @@
+* sram16x16 row decoder
+.subckt rowdec a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
++ wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* predecoders
+xpredec_low a0 a1 low0 low1 low2 low3 vdd vss predec
+xpredec_high a2 a3 high0 high1 high2 high3 vdd vss predec
+
+* wl_en buffer for 16 NAND3 inputs and the wire, 20 um of gate
+xenn1 en_mid wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xenp2 en_row en_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* wire along the 16 rows, estimates
+cen_row en_row vss 6f
+clow0 low0 vss 5f
+clow1 low1 vss 5f
+clow2 low2 vss 5f
+clow3 low3 vss 5f
+chigh0 high0 vss 5f
+chigh1 high1 vss 5f
+chigh2 high2 vss 5f
+chigh3 high3 vss 5f
+
+* wordline drivers, row i = 4*high + low
+xrow0 low0 high0 en_row wl0 vdd vss wldrv
+xrow1 low1 high0 en_row wl1 vdd vss wldrv
+xrow2 low2 high0 en_row wl2 vdd vss wldrv
+xrow3 low3 high0 en_row wl3 vdd vss wldrv
+xrow4 low0 high1 en_row wl4 vdd vss wldrv
+xrow5 low1 high1 en_row wl5 vdd vss wldrv
+xrow6 low2 high1 en_row wl6 vdd vss wldrv
+xrow7 low3 high1 en_row wl7 vdd vss wldrv
+xrow8 low0 high2 en_row wl8 vdd vss wldrv
+xrow9 low1 high2 en_row wl9 vdd vss wldrv
+xrow10 low2 high2 en_row wl10 vdd vss wldrv
+xrow11 low3 high2 en_row wl11 vdd vss wldrv
+xrow12 low0 high3 en_row wl12 vdd vss wldrv
+xrow13 low1 high3 en_row wl13 vdd vss wldrv
+xrow14 low2 high3 en_row wl14 vdd vss wldrv
+xrow15 low3 high3 en_row wl15 vdd vss wldrv
+.ends rowdec
