@@ -83,3 +83,34 @@ Wordline still open when the write driver let go
    0.08 ns ahead at every corner, still rises in 0.72 ns at ss, and the change
    costs 26 fJ a cycle at tt. A long-channel pull-down in the we buffer, tried
    first, moved we by only 0.01 to 0.04 ns.
+
+Macro benches
+-------------
+
+Slow operating point with .ic
+   With 544 .ic nodes the operating point took 34 s, because ngspice clears
+   each .ic row against all 14,234 equations in every iteration (a plain
+   operating point without them takes 1.6 s). ``.options klu noopiter`` brings
+   it to 16 s, and KLU also cuts the transient time by about a third.
+
+Trapezoidal integration error
+   At a 100 ps step limit the trapezoidal rule gave a latch split 10 % low
+   against a 10 ps run. Gear integration at 100 ps agrees with the 10 ps
+   trapezoidal run within 0.5 % on read access, split and power, at a fifth of
+   its CPU time, so every macro bench uses ``method=gear`` with a 100 ps limit.
+
+Second run for the snapshot
+   The first decks took the storage snapshot in a separate run up to the
+   window start, which cost a second operating point. The decks now save the
+   storage nodes in the one run and read them at the window's clock edge,
+   where the simulator always lands a time point.
+
+No time point at the standby window
+   An idle clock has no edges, so no time point fell at the start of the
+   standby window. The clock source now has a point at each idle cycle's edge.
+
+Early sense enable
+   With the first sense amplifier, sen rose only about 0.5 ns after sae. In a
+   column exploration deck a wordline arriving 0.5 ns after wl_en then read
+   wrong both ways. The delay chain was lengthened (see the sense amplifier
+   notes) and sen now fires about 1 ns after sae.

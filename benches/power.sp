@@ -1,0 +1,74 @@
+sram16x16 power: reads and writes alternating at 50 MHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/rowdec.spice
+.include ../cells/column.spice
+.include ../cells/sram16x16.spice
+
+* KLU takes about half the CPU time of the default solver on the macro. With
+* 544 .ic nodes every operating-point iteration takes about 0.17 s, and
+* noopiter, which goes straight to gmin stepping, halves their number. Gear
+* integration with a 100 ps step limit gives the figures of a 10 ps trapezoidal
+* run within 0.5%, where the trapezoidal rule at 100 ps is 10% off the split.
+.options klu noopiter method=gear
+
+* supplies, vdd_array at vdd from its own source so that the two are read apart
+vvdd vdd 0 {vdd}
+vvdd_array vdd_array 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* macro
+xmem a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ pch_b wl_en we sae vdd vdd_array 0 sram16x16
+
+* dout loads: a minimum inverter and 5 fF of wire, on their own supply
+.subckt dout_load in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire in vss 5f
+.ends dout_load
+xload0 dout0 vdd_load 0 dout_load
+xload1 dout1 vdd_load 0 dout_load
+xload2 dout2 vdd_load 0 dout_load
+xload3 dout3 vdd_load 0 dout_load
+xload4 dout4 vdd_load 0 dout_load
+xload5 dout5 vdd_load 0 dout_load
+xload6 dout6 vdd_load 0 dout_load
+xload7 dout7 vdd_load 0 dout_load
+xload8 dout8 vdd_load 0 dout_load
+xload9 dout9 vdd_load 0 dout_load
+xload10 dout10 vdd_load 0 dout_load
+xload11 dout11 vdd_load 0 dout_load
+xload12 dout12 vdd_load 0 dout_load
+xload13 dout13 vdd_load 0 dout_load
+xload14 dout14 vdd_load 0 dout_load
+xload15 dout15 vdd_load 0 dout_load
+
+* Five pairs of a write and a read of the same word. Each write flips its word
+* and each read flips every dout. The first pair is warm-up and the window is
+* the next eight cycles, 50 to 210 ns. Stimulus and initial image come from
+* python3 -m sram.stimulus.
+.include power_stimulus.spice
+.include power_ic.spice
+
+.control
+* the two supply currents, and the storage nodes for the mid-rail count
+save i(vvdd) i(vvdd_array)
++ $storage_nodes
+tran 10p 210n 0 100p
+
+* storage nodes at the window's first clock edge, which is a time point of the clock source
+let start = floor(length(time) * mean(time lt 49.999n) + 0.5)
+let snapshot = time[start]
+echo "time $&snapshot" > storage.txt
+foreach node $storage_nodes
+  let volts = v($node)[start]
+  echo "$node $&volts" >> storage.txt
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt i(vvdd) i(vvdd_array)
+.endc
+.end
