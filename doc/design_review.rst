@@ -60,7 +60,8 @@ each case showed, what was done about it, and the test or run that covers it now
      - serious
      - Five pattern runs only, ``minutes`` set from the measured CPU per cycle,
        only compared nodes saved, every fault aimed at a short row.
-     - the measured CPU table in doc/design_notes.rst and the CI wall time
+     - the measured CPU table in the README's run time section and the CI
+       wall time
    * - 7
      - The power budget left out the sense-enable chains, the isolated latch
        nodes and the output latches.
