@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each failure met while building the macro, with its cause and the fix. The
-newest are at the end of each section.
+newest are at the end of each section. Unless a note names a sign-off bench or
+``make sizing-study``, its figures come from the exploration decks run on the
+schematic while the block was designed, which are not kept in the project.
 
 Bitcell and sizing study
 ------------------------
