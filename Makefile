@@ -1,37 +1,73 @@
 # sram16x16 build and checks
 
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := build/venv
+VENV_STAMP := $(VENV)/.requirements
+PYTHON := $(VENV)/bin/python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := read_snm write_margin sa_offset pattern
+CROSSINGS_BUILD ?= build/crossings
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff stimulus sizing-study clean
+# The benches' post scripts run as python3 under signoff, so they must find the
+# pinned packages of the venv first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all typical test unit signoff stimulus netlists layout layout-plot crossings sizing-study clean
 
 all: typical
 
+# venv with the pinned packages, made again only when requirements.txt changes
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # typical function and margins, then the table
-typical: stimulus
+typical: stimulus layout
 	signoff sim signoff/sram16x16.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical -j $(JOBS)
 	@cat build/typical/spec/table.md
 
-test: stimulus unit signoff
+test: stimulus netlists unit signoff
 
-unit:
+unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus netlists layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-# macro bench stimulus, typed out from the cycle lists
-stimulus:
+# macro bench stimulus and node names, typed out from the cycle lists into benches/generated
+stimulus: $(VENV_STAMP)
 	$(PYTHON) -m sram.stimulus
 
+# Column and top netlists into build/netlists, which the sign-off holds equal to
+# the committed pair in cells/ (python3 -m sram.netlists --out cells renews them).
+netlists: $(VENV_STAMP)
+	$(PYTHON) -m sram.netlists
+
+# The drawn column and each of its blocks, into build/gds. Magic ends a script
+# that fails with status 0, so the GDS must be there afterwards.
+layout:
+	rm -f build/gds/*.gds
+	$(MAGIC) layout/column.tcl </dev/null
+	@test -s build/gds/column.gds || { echo "layout: layout/column.tcl wrote no build/gds/column.gds"; exit 1; }
+
+# small PNG views of the column and the bitcell for the docs, with the kit's klayout Python
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc
+
+# each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.rst
+crossings: stimulus layout
+	$(PYTHON) -m sram.crossings --build $(CROSSINGS_BUILD) --out doc/crossings.rst --jobs $(JOBS)
+
 # iso-area bitcell study (about 5 CPU minutes); writes doc/study/
-sizing-study:
+sizing-study: $(VENV_STAMP)
 	$(PYTHON) -m sram.study --build build/study --out doc/study --jobs $(JOBS)
 
 clean:

@@ -25,10 +25,12 @@ xmem a0 a1 a2 a3
 .include dout_loads.spice
 
 * Clock, phases, address and data for 64 cycles, and the initial image (inverse
-* checkerboard, so the first writes flip every cell). Both files come from
-* python3 -m sram.stimulus, whose cycle list also gives the post its expected words.
-.include pattern_stimulus.spice
-.include pattern_ic.spice
+* checkerboard, so the first writes flip every cell), with the node names. The
+* includes come from python3 -m sram.stimulus, whose cycle list also gives the
+* post its expected words.
+.include generated/macro_nodes.spice
+.include generated/pattern_stimulus.spice
+.include generated/pattern_ic.spice
 
 .control
 * dout, and the storage nodes for the mid-rail count
@@ -37,18 +39,11 @@ save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + $storage_nodes
 tran 10p 1290n 0 100p
 
-* storage nodes at the window's first clock edge, which is a time point of the clock source
-let start = floor(length(time) * mean(time lt 9.999n) + 0.5)
-let snapshot = time[start]
-echo "time $&snapshot" > storage.txt
-foreach node $storage_nodes
-  let volts = v($node)[start]
-  echo "$node $&volts" >> storage.txt
-end
-
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc
+
+.include generated/storage_snapshot.spice
 .end

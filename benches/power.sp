@@ -27,10 +27,11 @@ xmem a0 a1 a2 a3
 
 * Five pairs of a write and a read of the same word. Each write flips its word
 * and each read flips every dout. The first pair is warm-up and the window is
-* the next eight cycles, 50 to 210 ns. Stimulus and initial image come from
-* python3 -m sram.stimulus.
-.include power_stimulus.spice
-.include power_ic.spice
+* the next eight cycles, 50 to 210 ns. Stimulus, initial image and node names
+* come from python3 -m sram.stimulus.
+.include generated/macro_nodes.spice
+.include generated/power_stimulus.spice
+.include generated/power_ic.spice
 
 .control
 * the two supply currents, and the storage nodes for the mid-rail count
@@ -38,17 +39,10 @@ save i(vvdd) i(vvdd_array)
 + $storage_nodes
 tran 10p 210n 0 100p
 
-* storage nodes at the window's first clock edge, which is a time point of the clock source
-let start = floor(length(time) * mean(time lt 49.999n) + 0.5)
-let snapshot = time[start]
-echo "time $&snapshot" > storage.txt
-foreach node $storage_nodes
-  let volts = v($node)[start]
-  echo "$node $&volts" >> storage.txt
-end
-
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt i(vvdd) i(vvdd_array)
 .endc
+
+.include generated/storage_snapshot.spice
 .end

@@ -25,32 +25,35 @@ xmem a0 a1 a2 a3
 .include dout_loads.spice
 
 * Writes of 0x5555 to word 5 and 0xAAAA to word 10, then reads of both. The
-* measured window is the two reads, from 50 ns. Stimulus and initial image come
-* from python3 -m sram.stimulus.
-.include read_access_stimulus.spice
-.include read_access_ic.spice
+* measured window is the two reads, from 50 ns. Stimulus, initial image and node
+* names come from python3 -m sram.stimulus.
+.include generated/macro_nodes.spice
+.include generated/read_access_stimulus.spice
+.include generated/read_access_ic.spice
 
 .control
-* clock, dout and the latch of the last column, and the storage nodes for the mid-rail count
-save v(clk) v(xmem.xcol15.xsa.sl) v(xmem.xcol15.xsa.slb) v(xmem.xcol15.xsa.sen)
+* clock, dout, the wordlines read, the last column's bitlines and latch, and the storage nodes
+save v(clk) v(xmem.wl5) v(xmem.wl10)
++ v($last_bl_node) v($last_blb_node) v($last_sl_node) v($last_slb_node) v($last_sen_node)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + $storage_nodes
 tran 10p 90n 0 100p
 
-* storage nodes at the window's first clock edge, which is a time point of the clock source
-let start = floor(length(time) * mean(time lt 49.999n) + 0.5)
-let snapshot = time[start]
-echo "time $&snapshot" > storage.txt
-foreach node $storage_nodes
-  let volts = v($node)[start]
-  echo "$node $&volts" >> storage.txt
-end
+* The last column's nets are written under fixed names, so that the post reads
+* the same waves whichever column netlist is in place.
+let last_bl = v($last_bl_node)
+let last_blb = v($last_blb_node)
+let last_sl = v($last_sl_node)
+let last_slb = v($last_slb_node)
+let last_sen = v($last_sen_node)
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(xmem.xcol15.xsa.sl) v(xmem.xcol15.xsa.slb) v(xmem.xcol15.xsa.sen)
+wrdata waves.txt v(clk) v(xmem.wl5) v(xmem.wl10) last_bl last_blb last_sl last_slb last_sen
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc
+
+.include generated/storage_snapshot.spice
 .end

@@ -27,10 +27,11 @@ xmem a0 a1 a2 a3
 
 * Three idle cycles with the clock and pch_b held low. The current is averaged
 * over the last two, 30 to 70 ns, from a transient because a failed operating
-* point would leave cells at mid-rail. Stimulus and initial image (checkerboard)
-* come from python3 -m sram.stimulus.
-.include standby_stimulus.spice
-.include standby_ic.spice
+* point would leave cells at mid-rail. Stimulus, initial image (checkerboard)
+* and node names come from python3 -m sram.stimulus.
+.include generated/macro_nodes.spice
+.include generated/standby_stimulus.spice
+.include generated/standby_ic.spice
 
 .control
 * the array current, and the storage nodes for the mid-rail count
@@ -38,17 +39,10 @@ save i(vvdd_array)
 + $storage_nodes
 tran 10p 70n 0 100p
 
-* storage nodes at the window's first clock edge, which is a time point of the clock source
-let start = floor(length(time) * mean(time lt 29.999n) + 0.5)
-let snapshot = time[start]
-echo "time $&snapshot" > storage.txt
-foreach node $storage_nodes
-  let volts = v($node)[start]
-  echo "$node $&volts" >> storage.txt
-end
-
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt i(vvdd_array)
 .endc
+
+.include generated/storage_snapshot.spice
 .end

@@ -116,3 +116,166 @@ Early sense enable
    column exploration deck a wordline arriving 0.5 ns after wl_en then read
    wrong both ways. The delay chain was lengthened (see the sense amplifier
    notes) and sen now fires about 1 ns after sae.
+
+Layout
+------
+
+The column is drawn by layout/column.tcl from the kit's device generators, one
+block a file (see the README for the frame). These are the failures met while
+drawing it, each found by the check named.
+
+Implants too close to the neighbouring column
+   The first sense amplifier passed Magic's rules but the kit's KLayout deck
+   found n and p implant spacing errors against the mirrored neighbour, because
+   diffusion ran up to 0.15 um from the side edges. Every diffusion and tap now
+   keeps 0.315 um from a side edge, so that its implant keeps half the 0.38 um
+   implant spacing.
+
+Generator metal shorted sen to vss
+   The ``fet`` helper left the generator's default metal1 strap over every
+   contact, and in the sense amplifier's tail that strap touched a vss line and
+   shorted sen to vss, which LVS reported. The blocks now ask for contacts on
+   li only (viasrc, viadrn and viagate 0) and draw their own metal.
+
+Supply rails joined only through the wells
+   Each block brought vdd and vss on its own metal3 lines, and the bitcells
+   their vss on metal1 and vdd_array on metal3, row pair by row pair. Nothing
+   joined them in metal, and a source fed only through a well or the substrate
+   counts as open. layout/column.tcl now draws a metal4 strap for each of vdd
+   and vss down the periphery, a metal2 vss strap and a metal3 vdd_array strap
+   down the array, each with a via at every line or rail of its net.
+
+Extracted sense path slower than the schematic
+   Not a failure of a row, but the largest change that extraction brought. The
+   sense amplifier is 21.65 um tall inside the 4.80 um pitch, and sen carries
+   6.5 fF of wire, chain2 2.5 fF and chain3 2.3 fF. On the block alone, sae to
+   sen went from 1.85 to 3.26 ns at ss, -40 C. In the macro
+   (``signoff sim signoff/sram16x16.toml read_access --corner ss --samples 0
+   --out build/work/lead/ra_ss -j 2``, 2026-12-25) read access at ss, -40 C
+   went from 2.80 to 4.91 ns against the 6 ns row, and wordline to sen from
+   1.15 to 2.61 ns, which only widens the latch split (565 mV). Power at tt
+   (``signoff sim signoff/sram16x16.toml power --corner tt --out
+   build/work/lead/pw_tt -j 1``) went from 0.248 to 0.278 mW against the
+   0.3 mW row: vdd rose from 0.139 to 0.188 mW with the chain's wire, and
+   vdd_array fell from 0.109 to 0.091 mW, because the drawn bitline is about
+   25 fF rather than the 40 fF estimate.
+
+Read path tracking
+------------------
+
+A read raises wl_en and sae together, 0.3 ns after the clock edge, and the
+decoder turns wl_en into the word's wordline. Each sense amplifier makes its
+own sense enable (sen) from sae through its delay chain, which is timed by PMOS
+pull-ups and does not follow the cell. So the time that the cell has to split
+the bitlines before sen, and with it the split that the latch sees, moves with
+the corner. We track it on the last column (column 15, farthest from the
+decoder) with three figures of the read_access bench, each the worse of the
+reads of word 5 and word 10:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it measures
+   * - t_wl_sen_ns
+     - read wordline (xmem.wl5, xmem.wl10) at half swing to sen at half swing
+   * - bl_split_mv
+     - bl minus blb at sen's half swing, positive for a right read
+   * - split_mv
+     - sl minus slb, the latch nodes behind the isolation devices, at the same time
+
+By the time sen fires, the low bitline has fallen most of the way to ground,
+so a read swings a bitline fully, as a write does, and the read energy follows
+from that full swing rather than from a small sensing swing. The latch split
+is the margin that the latch_split row holds at every corner, and the Corner
+crossings document records it at supply and temperature crossings outside the
+sign-off corners.
+
+The figures below come from the macro with the drawn column, extracted, in all
+16 places (``signoff sim signoff/sram16x16.toml read_access --corner
+tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 --out build/work/lead/tracking -j
+4``, 2026-12-25), at each corner's own supply. Beside each figure, in
+parentheses, is the same run on the schematic column with its estimated wire
+loads (the same command with ``--out build/work/helper_c/tracking``, before the
+column was drawn).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Temperature (C)
+     - t_wl_sen_ns
+     - bl_split_mv
+     - split_mv
+   * - tt
+     - 1.8
+     - -40
+     - 1.10 (0.46)
+     - 1802 (1345)
+     - 862 (738)
+   * - tt
+     - 1.8
+     - 125
+     - 1.22 (0.56)
+     - 1805 (1285)
+     - 1055 (813)
+   * - ss
+     - 1.5
+     - -40
+     - 2.61 (1.15)
+     - 1511 (1434)
+     - 565 (533)
+   * - ss
+     - 1.5
+     - 125
+     - 2.34 (1.14)
+     - 1515 (1275)
+     - 763 (722)
+   * - ff
+     - 1.95
+     - -40
+     - 0.75 (0.30)
+     - 1937 (1251)
+     - 1063 (713)
+   * - ff
+     - 1.95
+     - 125
+     - 0.88 (0.39)
+     - 1942 (1259)
+     - 1232 (918)
+   * - sf
+     - 1.5
+     - -40
+     - 2.71 (1.20)
+     - 1509 (1509)
+     - 539 (534)
+   * - sf
+     - 1.5
+     - 125
+     - 2.09 (0.99)
+     - 1510 (1431)
+     - 777 (761)
+   * - fs
+     - 1.5
+     - -40
+     - 2.00 (0.90)
+     - 1509 (1270)
+     - 681 (649)
+   * - fs
+     - 1.5
+     - 125
+     - 1.79 (0.85)
+     - 1510 (1003)
+     - 841 (653)
+
+The drawn sense amplifier's chain is slower than the schematic's, because its
+sen, chain2 and chain3 nets carry 11 fF of wire (see Layout above), so sen now
+comes 0.75 to 2.71 ns after the wordline instead of 0.30 to 1.20 ns, and both
+bitlines and latch split grow with it. Sen still comes closest to the wordline
+at ff, 1.95 V, -40 C, where the latch split is 1063 mV. The smallest latch
+splits, 539 to 565 mV at 1.5 V and -40 C (ss and sf), are the level that the
+PMOS isolation device passes to the latch nodes while the bitline is nearly at
+ground, not a timing limit. The mismatch rows latch_split_mismatch and
+read_access_mismatch hold the split and the access time at ff and fs, 1.95 V,
+-40 C, where timing matters most, in every sign-off run.

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the requirements and the plan, and
-each case below was worked through by hand or by a short run before any design
-work. A second reading of the plan added cases 12 and 13. The table keeps what
-each case showed, what was done about it, and the test or run that covers it now.
+Cases 1 to 11 come from the review of the plan, each worked through by hand or
+by a short run before any design work, and cases 12 and 13 from a second
+reading of it. Cases 14 to 21 come from the review before the drawn column and
+from the corner and layout step itself. The table keeps what each case showed,
+what was done about it, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +116,67 @@ each case showed, what was done about it, and the test or run that covers it now
        driven from the falling latch node, so both are released before that
        node can rise.
      - pattern_typical and pattern_corners
+   * - 14
+     - The sense enable is timed by a long PMOS pull-up while the cell, the
+       decoder and the bitline run on NMOS, so a crossing of process, supply
+       and temperature that the sign-off corners do not pair could fire sen
+       too early.
+     - serious
+     - Each block's shortest bench runs at the crossings that the ranges allow
+       (ss at -40 C at both supplies, ff at 1.5 V and 125 C, fs and sf at
+       1.95 V at both ends).
+     - ``make crossings`` and its record, doc/crossings.rst
+   * - 15
+     - The cell_sigma rows take mean over sigma of the smaller lobe, whose
+       spread is skewed, so they read 9.78 at sf, 125 C where each lobe alone
+       gives 7.31 and 8.12.
+     - moderate
+     - Each lobe gets its own rows on the same samples, at least 4.5 and a
+       stretch at 6.
+     - cell_sigma_lobe_q0, cell_sigma_lobe_q1 and their stretch rows
+   * - 16
+     - Mismatch samples of the read path at ss, -40 C cannot fail, because
+       the latch split there is the level that the PMOS isolation device
+       passes. Timing sets the split at ff and fs, 1.95 V, -40 C.
+     - moderate
+     - Three fixed-seed samples of read_access at ff and fs, 1.95 V, -40 C.
+     - latch_split_mismatch and read_access_mismatch
+   * - 17
+     - sen fires late on purpose, so a read swings a bitline fully and the
+       read energy is that of a full swing. Its margin moves with the corner.
+     - note
+     - Wordline to sen, bitline split and latch split are recorded at every
+       corner and both ends.
+     - the read_access figures t_wl_sen_ns and bl_split_mv, tabled in
+       doc/design_notes.rst (read path tracking) and doc/crossings.rst
+   * - 18
+     - A flat extraction names x1/n as x1_n, so .ic and save lines written
+       for the schematic's names miss the latch nodes, which then start at
+       mid-rail.
+     - serious
+     - The column labels every probed or initialised net on metal in its top
+       cell, and the stimulus generator writes the extracted names.
+     - the midrail_* rows on every macro bench, run on the extracted column
+   * - 19
+     - A column bench whose wordline comes from a source through 1 kOhm
+       reaches half swing about 0.7 ns earlier at ss than the decoder's, so
+       it would pass a sense enable that fires too early.
+     - moderate
+     - column_rw drives its wordlines through the schematic rowdec and loads
+       each with fifteen more columns, taken in the same run from a
+       reference column's own wordline capacitance.
+     - column_function in signoff/column.toml
+   * - 20
+     - A symmetry check on wire capacitance alone misses a latch drain shared
+       on one side only.
+     - moderate
+     - sl against slb and bl against blb are compared in wire capacitance and
+       in device junction area and perimeter.
+     - the six symmetry rows of signoff/column.toml (column_caps bench)
+   * - 21
+     - The column and top netlists were typed out by a loop that was not kept,
+       so nothing held them to their source.
+     - note
+     - sram/netlists.py types them out, and the sign-off holds the committed
+       pair equal to a fresh build.
+     - the rebuilt check of signoff/sram16x16.toml

@@ -15,7 +15,6 @@ MIDRAIL = (0.2, 0.8)
 VALID_LOW = 0.3
 VALID_HIGH = 0.7
 SAMPLE_NS = (9.5, 19.9)
-SENSED_COLUMN = 15
 
 
 class PostError(RuntimeError):
@@ -58,8 +57,9 @@ def read_waves(path):
     return waves
 
 
-def read_snapshot(path, nodes, at):
-    """Voltage of every named node at time at (ns), from a first line 'time seconds' and lines of 'node volts'."""
+def read_snapshot(path, at):
+    """Voltage of every storage node at time at (ns), from a first line 'time seconds' and lines of 'node volts'.
+    The node names are those of the schematic or of the extracted column, whichever the deck saved."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} is missing: the deck did not write its storage snapshot")
@@ -77,6 +77,8 @@ def read_snapshot(path, nodes, at):
         raise PostError(f"{path} does not say when it was taken")
     if abs(values["time"] * 1e9 - at) > 1e-3:
         raise PostError(f"{path} was taken at {values['time'] * 1e9:g} ns, not at the window start, {at:g} ns")
+    names = [stimulus.storage_nodes(netlist) for netlist in stimulus.NETLISTS]
+    nodes = max(names, key=lambda candidates: sum(node in values for node in candidates))
     missing = [node for node in nodes if node not in values]
     if missing:
         raise PostError(f"{path} lacks {len(missing)} storage nodes, {missing[0]} first")
@@ -149,23 +151,52 @@ def access_time(waves, bench, vdd):
     return worst
 
 
-def latch_split(waves, bench, vdd):
-    """sl minus slb of the last column when its sen rises through half swing, signed so that a right read
-    is positive, in mV, worse of the reads of 0 and of 1."""
-    prefix = f"xmem.xcol{SENSED_COLUMN}.xsa."
-    worst = {}
-    for cycle, word, _ in stimulus.reads(bench):
+def _senses(waves, bench, vdd):
+    """(cycle, address, bit read by the last column, time of sen's rising half swing) for every read."""
+    found = []
+    for cycle, operation, address, word in stimulus.replay(bench):
+        if operation != "read":
+            continue
         edge = stimulus.rising_edge(cycle)
-        at = first_crossing(waves, prefix + "sen", vdd / 2, edge, edge + stimulus.HALF_NS, 1)
+        at = first_crossing(waves, "last_sen", vdd / 2, edge, edge + stimulus.HALF_NS, 1)
         if at is None:
-            raise PostError(f"sen of column {SENSED_COLUMN} does not rise through half swing in read cycle {cycle}")
-        bit = (word >> SENSED_COLUMN) & 1
-        split = sample(waves, prefix + "sl", at) - sample(waves, prefix + "slb", at)
+            raise PostError(f"sen of column {stimulus.SENSED_COLUMN} does not rise through half swing in read cycle {cycle}")
+        found.append((cycle, address, (word >> stimulus.SENSED_COLUMN) & 1, at))
+    if not found:
+        raise PostError(f"bench {bench.name} has no read")
+    return found
+
+
+def _split(waves, bench, vdd, true, complement):
+    """true minus complement of the last column when its sen rises through half swing, signed so that a right
+    read is positive, in mV, worse of the reads of 0 and of 1."""
+    worst = {}
+    for _, _, bit, at in _senses(waves, bench, vdd):
+        split = sample(waves, true, at) - sample(waves, complement, at)
         split = 1e3 * (split if bit else -split)
         worst[bit] = min(split, worst.get(bit, split))
-    if not worst:
-        raise PostError(f"bench {bench.name} has no read")
     return min(worst.values())
+
+
+def latch_split(waves, bench, vdd):
+    return _split(waves, bench, vdd, "last_sl", "last_slb")
+
+
+def bitline_split(waves, bench, vdd):
+    return _split(waves, bench, vdd, "last_bl", "last_blb")
+
+
+def wordline_to_sense(waves, bench, vdd):
+    """Read wordline rising through half swing to sen of the last column doing the same, in ns, shortest of the reads."""
+    shortest = None
+    for cycle, address, _, sense in _senses(waves, bench, vdd):
+        edge = stimulus.rising_edge(cycle)
+        rise = first_crossing(waves, f"xmem.wl{address}", vdd / 2, edge, sense, 1)
+        if rise is None:
+            raise PostError(f"wl{address} does not rise through half swing before sen in read cycle {cycle}")
+        if shortest is None or sense - rise < shortest:
+            shortest = sense - rise
+    return shortest
 
 
 def bit_errors(waves, bench, vdd):
@@ -231,12 +262,14 @@ def figures(bench_name, folder, vdd):
     bench = stimulus.BENCHES[bench_name]
     folder = Path(folder)
     waves = read_waves(folder / WAVES)
-    snapshot = read_snapshot(folder / SNAPSHOT, stimulus.storage_nodes(), stimulus.window_start(bench))
+    snapshot = read_snapshot(folder / SNAPSHOT, stimulus.window_start(bench))
 
     found = {}
     if bench_name == "read_access":
         found["t_access_ns"] = access_time(waves, bench, vdd)
         found["split_mv"] = latch_split(waves, bench, vdd)
+        found["bl_split_mv"] = bitline_split(waves, bench, vdd)
+        found["t_wl_sen_ns"] = wordline_to_sense(waves, bench, vdd)
     elif bench_name == "pattern":
         found["bit_errors"] = bit_errors(waves, bench, vdd)
         found["dout_write_changes"] = write_changes(waves, bench, vdd)

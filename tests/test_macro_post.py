@@ -27,10 +27,10 @@ def write_waves(folder, columns):
     Path(folder, macro_post.WAVES).write_text("\n".join(lines) + "\n")
 
 
-def write_snapshot(folder, bench, changes=None):
-    levels = stimulus.initial_levels(bench)
+def write_snapshot(folder, bench, changes=None, netlist=stimulus.NETLIST):
+    levels = stimulus.initial_levels(bench, netlist)
     lines = [f"time {stimulus.window_start(bench) * 1e-9:.6e}"]
-    for node in stimulus.storage_nodes():
+    for node in stimulus.storage_nodes(netlist):
         volts = (changes or {}).get(node, VDD * levels[node])
         lines.append(f"{node} {volts:g}")
     Path(folder, macro_post.SNAPSHOT).write_text("\n".join(lines) + "\n")
@@ -69,30 +69,52 @@ def douts(bench, delay=None):
     return waves
 
 
-def latch(bench, splits):
-    """sl, slb and sen of the last column; splits[cycle] is sl - slb when sen crosses half swing."""
-    prefix = f"xmem.xcol{macro_post.SENSED_COLUMN}.xsa."
-    sen_t, sen_v = [0.0], [0.0]
-    sl_t, sl_v, slb_t, slb_v = [0.0], [VDD], [0.0], [VDD]
+def _pair(bench, name, splits):
+    """Waves of the last column's name and name + 'b', whose difference is splits[cycle] when sen crosses."""
+    true_t, true_v, complement_t, complement_v = [0.0], [VDD], [0.0], [VDD]
     for cycle, _, _ in stimulus.reads(bench):
+        edge = stimulus.rising_edge(cycle)
+        # the lower node falls linearly from edge + 0.5, so it is |split| down when sen crosses
+        low_t, low_v = (complement_t, complement_v) if splits[cycle] > 0 else (true_t, true_v)
+        low_t += [edge + 0.5, edge + 1.5, edge + 10.0, edge + 10.5]
+        low_v += [VDD, VDD - 2 * abs(splits[cycle]), VDD - 2 * abs(splits[cycle]), VDD]
+    for times, values in ((true_t, true_v), (complement_t, complement_v)):
+        times.append(stimulus.stop_time(bench))
+        values.append(values[-1])
+    return {f"last_{name}": (true_t, true_v), f"last_{name}b": (complement_t, complement_v)}
+
+
+def read_path(bench, splits, bitline_splits, leads):
+    """Read wordlines, sen, latch and bitlines of the last column. sen crosses half swing 1 ns after each read's
+    edge, leads[cycle] ns after its wordline, when sl - slb is splits[cycle] and bl - blb is bitline_splits[cycle]."""
+    sen_t, sen_v = [0.0], [0.0]
+    columns = {}
+    for cycle, operation, address, _ in stimulus.replay(bench):
+        if operation != "read":
+            continue
         edge = stimulus.rising_edge(cycle)
         step(sen_t, sen_v, edge + 1.0, VDD)
         step(sen_t, sen_v, edge + 10.0, 0.0)
-        # the lower node falls linearly from edge + 0.5, so it is |split| down when sen crosses
-        low_t, low_v = (slb_t, slb_v) if splits[cycle] > 0 else (sl_t, sl_v)
-        low_t += [edge + 0.5, edge + 1.5, edge + 10.0, edge + 10.5]
-        low_v += [VDD, VDD - 2 * abs(splits[cycle]), VDD - 2 * abs(splits[cycle]), VDD]
-    for times, values in ((sen_t, sen_v), (sl_t, sl_v), (slb_t, slb_v)):
-        times.append(stimulus.stop_time(bench))
-        values.append(values[-1])
-    return {prefix + "sen": (sen_t, sen_v), prefix + "sl": (sl_t, sl_v), prefix + "slb": (slb_t, slb_v)}
+        line_t, line_v = [0.0], [0.0]
+        step(line_t, line_v, edge + 1.0 - leads[cycle], VDD)
+        step(line_t, line_v, edge + 8.0, 0.0)
+        line_t.append(stimulus.stop_time(bench))
+        line_v.append(0.0)
+        columns[f"xmem.wl{address}"] = (line_t, line_v)
+    sen_t.append(stimulus.stop_time(bench))
+    sen_v.append(sen_v[-1])
+    columns["last_sen"] = (sen_t, sen_v)
+    columns.update(_pair(bench, "sl", splits))
+    columns.update(_pair(bench, "bl", bitline_splits))
+    return columns
 
 
-def read_access_folder(folder, delay=None, splits=None):
+def read_access_folder(folder, delay=None, splits=None, bitline_splits=None, leads=None):
     bench = stimulus.BENCHES["read_access"]
     columns = {"clk": clock()}
     columns.update(douts(bench, delay))
-    columns.update(latch(bench, splits or {2: -0.2, 3: 0.2}))
+    columns.update(read_path(bench, splits or {2: -0.2, 3: 0.2}, bitline_splits or {2: -0.3, 3: 0.3},
+                             leads or {2: 0.7, 3: 0.7}))
     write_waves(folder, columns)
     write_snapshot(folder, bench)
 
@@ -135,12 +157,6 @@ def test_pattern_reads_checkerboard_then_inverse():
     assert [word for _, word, _ in stimulus.reads(bench)] == list(stimulus.CHECKERBOARD) + list(stimulus.INVERSE)
 
 
-def test_committed_stimulus_files_are_up_to_date():
-    for bench in stimulus.BENCHES.values():
-        assert (stimulus.BENCH_FOLDER / f"{bench.name}_stimulus.spice").read_text() == stimulus.stimulus_text(bench)
-        assert (stimulus.BENCH_FOLDER / f"{bench.name}_ic.spice").read_text() == stimulus.ic_text(bench)
-
-
 # read access
 
 @pytest.mark.parametrize("rising, falling", [(2.0, 1.2), (1.2, 2.6)])
@@ -161,6 +177,57 @@ def test_latch_split_is_the_worse_read_and_keeps_its_sign(tmp_path, zero, one, e
     # bit 15 reads 0 in cycle 2 and 1 in cycle 3, and a right read of 0 leaves sl below slb
     read_access_folder(tmp_path, splits={2: zero, 3: one})
     assert macro_post.figures("read_access", tmp_path, VDD)["split_mv"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("zero, one, expected", [(-0.9, 0.3, 300.0), (-0.25, 1.1, 250.0)])
+def test_bitline_split_is_the_worse_read(tmp_path, zero, one, expected):
+    read_access_folder(tmp_path, bitline_splits={2: zero, 3: one})
+    assert macro_post.figures("read_access", tmp_path, VDD)["bl_split_mv"] == pytest.approx(expected, abs=0.5)
+
+
+def test_swapped_bitlines_give_a_negative_split(tmp_path):
+    read_access_folder(tmp_path, bitline_splits={2: 0.4, 3: -0.4})
+    assert macro_post.figures("read_access", tmp_path, VDD)["bl_split_mv"] == pytest.approx(-400.0, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.9), (0.9, 0.3)])
+def test_wordline_to_sense_is_the_shorter_read(tmp_path, first, second):
+    read_access_folder(tmp_path, leads={2: first, 3: second})
+    assert macro_post.figures("read_access", tmp_path, VDD)["t_wl_sen_ns"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_wordline_of_the_word_read_is_the_one_timed(tmp_path):
+    # cycle 2 reads word 5 and cycle 3 word 10; a wordline named for another word is not read
+    read_access_folder(tmp_path)
+    path = tmp_path / macro_post.WAVES
+    path.write_text(path.read_text().replace("v(xmem.wl10)", "v(xmem.wl11)", 1))
+    with pytest.raises(macro_post.PostError, match="xmem.wl10"):
+        macro_post.figures("read_access", tmp_path, VDD)
+
+
+def test_wordline_that_rises_after_sen_fails(tmp_path):
+    read_access_folder(tmp_path, leads={2: 0.7, 3: -0.2})
+    with pytest.raises(macro_post.PostError, match="wl10 does not rise"):
+        macro_post.figures("read_access", tmp_path, VDD)
+
+
+def test_extracted_names_in_the_snapshot_are_read(tmp_path):
+    bench = stimulus.BENCHES["pattern"]
+    write_waves(tmp_path, douts(bench))
+    nodes = stimulus.storage_nodes("extracted")
+    write_snapshot(tmp_path, bench, {nodes[-1]: 0.5 * VDD, nodes[3]: 0.4 * VDD}, netlist="extracted")
+    assert macro_post.figures("pattern", tmp_path, VDD)["midrail_nodes"] == 2
+
+
+def test_snapshot_with_names_of_neither_netlist_fails(tmp_path):
+    pattern_folder(tmp_path)
+    path = tmp_path / macro_post.SNAPSHOT
+    # holdb in the other netlist's naming, hold in this one's
+    text = path.read_text()
+    swapped = text.replace("xsa.holdb", "xsa_holdb") if "xsa.holdb" in text else text.replace("xsa_holdb", "xsa.holdb")
+    path.write_text(swapped)
+    with pytest.raises(macro_post.PostError, match="lacks 16 storage nodes"):
+        macro_post.figures("pattern", tmp_path, VDD)
 
 
 # pattern

@@ -1,0 +1,81 @@
+# Drawing helpers shared by the block scripts (coordinates in um)
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# contact or via with the kit's own enclosures: mcon, via1, via2 or via3
+proc via {kind x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::${kind}_draw
+}
+
+# metal piece labelled as a port of the cell being drawn
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make
+}
+
+# metal piece labelled with a net name only (probe points, not ports)
+proc tag {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.1um 0 0 0 c $layer
+}
+
+# kit transistor at (x, y), its lower-left corner; returns the instance name
+proc fet {type name w l x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    set params [list w $w l $l nf 1 guard 0 {*}$args]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$params
+    select cell $name
+    set values [box values]
+    set dx [expr {[lindex $values 0] - [magic::u2i $x]}]
+    set dy [expr {[lindex $values 1] - [magic::u2i $y]}]
+    move [expr {-$dx}]i [expr {-$dy}]i
+    select clear
+    return $name
+}
+
+# lower-left and upper-right corners of an instance in um
+proc bounds {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return [lmap value $values {magic::i2u $value}]
+}
+
+# kit transistor centred at (x, y), turned 90 to lay its gate along x
+proc centred_fet {type name w x y {turn 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l 0.15 nf 1 guard 0 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    if {$turn != 0} {
+        rotate $turn
+    }
+    set values [box values]
+    set dx [expr {[magic::u2i $x] - ([lindex $values 0] + [lindex $values 2]) / 2}]
+    set dy [expr {[magic::u2i $y] - ([lindex $values 1] + [lindex $values 3]) / 2}]
+    move ${dx}i ${dy}i
+    select clear
+    return $name
+}
+
+# the same shape on both halves, mirrored about the column centre line
+proc mirrored {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {4.80 - $x2}] $y1 [expr {4.80 - $x1}] $y2
+}
+
+proc mirrored_via {kind x1 y1 x2 y2} {
+    via $kind $x1 $y1 $x2 $y2
+    via $kind [expr {4.80 - $x2}] $y1 [expr {4.80 - $x1}] $y2
+}
+
+# bl and blb on their metal2 tracks, bottom edge to top edge, as ports
+proc bitline_tracks {height} {
+    pin bl metal2 0.76 0 1.04 $height
+    pin blb metal2 3.76 0 4.04 $height
+}

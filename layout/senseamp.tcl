@@ -1,0 +1,478 @@
+# Sense amplifier of one sram16x16 column, drawn from cells/senseamp.spice
+
+# Kit transistor placed by its gate centre (nf 1, no guard ring, contacts on li
+# only). The offsets are the generator's own extents: diffusion 0.29 um past the
+# gate, a PMOS's nwell 0.18 um beyond that, and below the channel either the
+# gate contact or the bare 0.13 um poly end.
+proc sa_fet {type name w l cx cy args} {
+    set options [dict merge {topc 1 botc 1} $args]
+    set halfx [expr {$l / 2.0 + 0.29}]
+    if {$type eq "pfet"} {
+        set halfx [expr {$halfx + 0.18}]
+        set below [expr {[dict get $options botc] ? 0.50 : 0.31}]
+    } else {
+        set below [expr {[dict get $options botc] ? 0.44 : 0.13}]
+    }
+    set x [expr {$cx - $halfx}]
+    set y [expr {$cy - $w / 2.0 - $below}]
+    fet $type $name $w $l [format %.3f $x] [format %.3f $y] viasrc 0 viadrn 0 viagate 0 {*}$options
+}
+
+proc sa_mirror {x} {
+    return [expr {4.8 - $x}]
+}
+
+# a device and its mirror image, both in the same orientation
+proc sa_fet_pair {type left right w l cx cy args} {
+    sa_fet $type $left $w $l $cx $cy {*}$args
+    sa_fet $type $right $w $l [sa_mirror $cx] $cy {*}$args
+}
+
+# contact or via centred on (x, y)
+proc sa_cut {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
+    via $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc sa_cut_both {kind x y} {
+    sa_cut $kind $x $y
+    sa_cut $kind [sa_mirror $x] $y
+}
+
+# li up to metal3
+proc sa_stack {x y} {
+    sa_cut mcon $x $y
+    sa_cut via1 $x $y
+    sa_cut via2 $x $y
+}
+
+proc sa_tap_layers {kind} {
+    if {$kind eq "p"} {
+        return {psubdiff psubdiffcont}
+    }
+    return {nsubdiff nsubdiffcont}
+}
+
+# Tap strips stop 0.315 um short of the side edges, because their implant
+# must keep half the implant spacing from the mirrored neighbour's.
+proc sa_tap_rail {kind y} {
+    lassign [sa_tap_layers $kind] diff contact
+    rect $diff 0.315 [expr {$y - 0.205}] 4.485 [expr {$y + 0.205}]
+    rect $contact 0.43 [expr {$y - 0.085}] 4.37 [expr {$y + 0.085}]
+    rect li 0.35 [expr {$y - 0.085}] 4.45 [expr {$y + 0.085}]
+}
+
+# narrow tap, contact centred on (x, y)
+proc sa_tap {kind x y} {
+    lassign [sa_tap_layers $kind] diff contact
+    rect $diff [expr {$x - 0.095}] [expr {$y - 0.205}] [expr {$x + 0.095}] [expr {$y + 0.205}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# metal2 probe spot, as returned to the level above
+proc sa_spot {x1 y1 x2 y2} {
+    return [list metal2 {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]]
+}
+
+# metal3 line across the whole column, labelled as a port
+proc sa_rail {name y width} {
+    set half [expr {$width / 2.0}]
+    pin $name metal3 0 [expr {$y - $half}] 4.8 [expr {$y + $half}]
+}
+
+# NAND gate contacts of both halves: the outer gates up to metal2 (sl_low and
+# slb_low), the inner gates joined across the column on metal1 (sen)
+proc sa_nand_inputs {y x_outer x_inner} {
+    sa_cut_both mcon $x_outer $y
+    sa_cut_both via1 $x_outer $y
+    sa_cut_both mcon $x_inner $y
+    rect metal1 1.605 [expr {$y - 0.13}] [sa_mirror 1.605] [expr {$y + 0.13}]
+    sa_cut via1 2.4 $y
+}
+
+proc draw_senseamp {} {
+    load senseamp
+    box values 0 0 0 0
+
+    # gate centres of the outer and inner slots of each half, and the outer slot's strips
+    set x_outer 0.68
+    set x_inner 1.75
+    set strip_outer [expr {$x_outer - 0.22}]
+    set strip_middle [expr {$x_outer + 0.22}]
+
+    # row centres, from the bottom
+    set y_late_n 0.85
+    set y_tap_low 1.55
+    set y_early_n 2.25
+    set y_sae 3.1
+    set y_early_p 4.15
+    set y_tap_chain 5.05
+    set y_late_p 5.95
+    set y_reset_p 7.85
+    set y_tap_nand 8.55
+    set y_hold_p 9.25
+    set y_hold_n 11.15
+    set y_reset_n 12.35
+    set y_tap_high 13.05
+    set y_tail 14.5
+    set y_detector_n [expr {$y_tail - 0.55}]
+    set y_latch [expr {$y_tail + 1.8}]
+    set y_restore [expr {$y_latch + 2.7}]
+    set y_iso [expr {$y_restore + 1.5}]
+    set top [expr {$y_iso + 1.15}]
+
+    # wells
+    rect nwell 0 [expr {$y_restore - 1.0}] 4.8 $top
+    rect nwell 0 3.15 4.8 10.05
+
+    # ---------------------------------------------------------------
+    # isolation pair and fallen-node detector PMOS
+    sa_fet_pair pfet xisol xisor 1 0.15 1.68 $y_iso botc 0
+    sa_fet_pair pfet xdlp xdrp 0.42 0.15 $x_outer $y_iso botc 0
+
+    # sen across the isolation gates
+    rect li 1.515 [expr {$y_iso + 0.735}] 3.285 [expr {$y_iso + 0.905}]
+    sa_cut mcon 2.4 [expr {$y_iso + 0.82}]
+    sa_cut via1 2.4 [expr {$y_iso + 0.82}]
+
+    # bl and blb from the top edge, jogged onto the isolation sources
+    set y_bitline [expr {$y_iso - 0.25}]
+    mirrored metal2 0.76 [expr {$y_bitline - 0.13}] 1.04 $top
+    mirrored metal2 0.76 [expr {$y_bitline - 0.13}] 1.59 [expr {$y_bitline + 0.13}]
+    sa_cut_both mcon 1.46 $y_bitline
+    sa_cut_both via1 1.46 $y_bitline
+
+    # sl onto the detector gate
+    set y_detector_p_gate [expr {$y_iso + 0.53}]
+    sa_cut_both mcon $x_outer $y_detector_p_gate
+    mirrored metal1 [expr {$x_outer - 0.145}] [expr {$y_detector_p_gate - 0.115}] 2.08 [expr {$y_detector_p_gate + 0.115}]
+    sa_cut_both mcon 1.9 [expr {$y_iso + 0.4}]
+    sa_cut_both via1 1.9 [expr {$y_iso + 0.4}]
+
+    # ---------------------------------------------------------------
+    # restoring pair
+    sa_fet_pair pfet xlpl xlpr 1 0.15 1.68 $y_restore topc 0
+
+    # sl between isolation and restoring drains
+    mirrored li 1.815 [expr {$y_restore + 0.5}] 1.985 [expr {$y_iso - 0.5}]
+
+    # upper vdd: tap, detector and restoring sources
+    sa_tap n $strip_middle $y_restore
+    sa_tap n [sa_mirror $strip_middle] $y_restore
+    mirrored li [expr {$strip_middle - 0.085}] $y_restore [expr {$strip_middle + 0.085}] [expr {$y_iso - 0.2}]
+    mirrored li [expr {$strip_middle - 0.085}] [expr {$y_restore - 0.085}] 1.545 [expr {$y_restore + 0.085}]
+    sa_stack 1.1 $y_restore
+    sa_stack [sa_mirror 1.1] $y_restore
+
+    # ---------------------------------------------------------------
+    # latch pair
+    sa_fet_pair nfet xlnl xlnr 2 0.5 1.505 $y_latch botc 0
+
+    # latch drains onto the sl and slb trunks
+    sa_cut_both mcon 1.9 [expr {$y_latch + 0.5}]
+    sa_cut_both via1 1.9 [expr {$y_latch + 0.5}]
+    mirrored metal2 1.83 [expr {$y_tail + 0.015}] 1.97 [expr {$y_iso + 0.53}]
+
+    # gate columns: restoring and latch gate of each side
+    mirrored li 1.515 [expr {$y_latch + 1.19}] 1.755 [expr {$y_restore - 0.735}]
+
+    # cross-coupling, sl low and slb high, each the mirror of the other
+    set y_cross_sl [expr {$y_latch + 1.36}]
+    set y_cross_slb [expr {$y_latch + 1.80}]
+    sa_cut via1 1.9 $y_cross_sl
+    rect metal1 1.72 [expr {$y_cross_sl - 0.13}] [sa_mirror 1.49] [expr {$y_cross_sl + 0.13}]
+    sa_cut mcon [sa_mirror 1.635] $y_cross_sl
+    sa_cut via1 [sa_mirror 1.9] $y_cross_slb
+    rect metal1 1.49 [expr {$y_cross_slb - 0.13}] [sa_mirror 1.72] [expr {$y_cross_slb + 0.13}]
+    sa_cut mcon 1.635 $y_cross_slb
+
+    # ---------------------------------------------------------------
+    # tail, turned so that its drain faces both latch sources alike
+    fet nfet xtail 1 0.15 0 0 viasrc 0 viadrn 0 viagate 0
+    select cell xtail
+    clockwise 90
+    select clear
+    lassign [bounds xtail] x1 y1 x2 y2
+    select cell xtail
+    move [expr {2.4 - ($x1 + $x2) / 2.0}]um [expr {$y_tail - ($y1 + $y2) / 2.0}]um
+    select clear
+
+    # tail line joining both latch sources
+    set y_tail_line [expr {$y_tail + 0.4}]
+    mirrored li 1.025 $y_tail_line 1.195 [expr {$y_latch - 0.9}]
+    rect li 1.025 $y_tail_line [sa_mirror 1.025] [expr {$y_tail_line + 0.2}]
+    rect li 1.88 [expr {$y_tail + 0.2}] 2.92 $y_tail_line
+
+    # sen onto both tail gate contacts
+    rect metal1 1.48 [expr {$y_tail - 0.115}] 3.32 [expr {$y_tail + 0.115}]
+    sa_cut_both mcon 1.625 $y_tail
+    sa_cut via1 2.4 $y_tail
+
+    # fallen-node detector NMOS
+    sa_fet_pair nfet xdln xdrn 0.84 0.15 $x_outer $y_detector_n botc 0
+
+    # sl onto the detector gate
+    set y_detector_n_gate [expr {$y_detector_n + 0.695}]
+    mirrored li [expr {$x_outer - 0.165}] [expr {$y_detector_n_gate - 0.085}] 1.245 [expr {$y_detector_n_gate + 0.085}]
+    sa_cut_both mcon 1.16 $y_detector_n_gate
+    sa_cut_both via1 1.16 $y_detector_n_gate
+    mirrored metal2 1.03 [expr {$y_detector_n_gate - 0.13}] 1.97 [expr {$y_detector_n_gate + 0.13}]
+
+    # sl_low from the PMOS to the NMOS detector
+    sa_cut_both mcon $strip_outer [expr {$y_iso - 0.05}]
+    mirrored metal1 [expr {$strip_outer - 0.07}] [expr {$y_detector_n - 0.1}] [expr {$strip_outer + 0.07}] [expr {$y_iso + 0.03}]
+    sa_cut_both mcon $strip_outer $y_detector_n
+
+    # detector and tail sources down to the tap rail
+    mirrored li [expr {$strip_middle - 0.085}] $y_tap_high [expr {$strip_middle + 0.085}] [expr {$y_detector_n - 0.3}]
+    rect li 1.88 $y_tap_high 2.92 [expr {$y_tail - 0.2}]
+
+    # ---------------------------------------------------------------
+    # upper vss tap rail
+    sa_tap_rail p $y_tap_high
+    sa_stack 1.3 $y_tap_high
+    sa_stack [sa_mirror 1.3] $y_tap_high
+
+    # sl_low down to the NAND inputs on metal2
+    sa_cut_both via1 $x_outer $y_detector_n
+    mirrored metal1 [expr {$strip_outer - 0.07}] [expr {$y_detector_n - 0.13}] [expr {$x_outer + 0.13}] [expr {$y_detector_n + 0.13}]
+    mirrored metal2 [expr {$x_outer - 0.07}] [expr {$y_reset_p - 0.71}] [expr {$x_outer + 0.07}] $y_detector_n
+
+    # reset and set NAND2, NMOS
+    sa_fet_pair nfet xrn2 xsn2 0.42 0.15 $x_outer $y_reset_n topc 0
+    sa_fet_pair nfet xrn1 xsn1 0.42 0.15 $x_inner $y_reset_n topc 0
+    mirrored li [expr {$strip_outer - 0.085}] [expr {$y_reset_n + 0.2}] [expr {$strip_outer + 0.085}] $y_tap_high
+    mirrored li [expr {$strip_middle - 0.085}] [expr {$y_reset_n - 0.085}] 1.615 [expr {$y_reset_n + 0.085}]
+
+    # output latch NAND2, NMOS
+    sa_fet_pair nfet xbn2 xhn2 0.42 0.15 $x_outer $y_hold_n topc 0
+    sa_fet_pair nfet xbn1 xhn1 0.42 0.15 $x_inner $y_hold_n topc 0
+    mirrored li [expr {$strip_middle - 0.085}] [expr {$y_hold_n - 0.085}] 1.615 [expr {$y_hold_n + 0.085}]
+
+    # vss of the lower NAND stack, around the upper gate contact
+    mirrored li 0.175 $y_hold_n [expr {$strip_outer + 0.085}] [expr {$y_hold_n + 0.23}]
+    mirrored li 0.175 $y_hold_n 0.345 [expr {$y_reset_n + 0.23}]
+    mirrored li 0.175 [expr {$y_reset_n - 0.23}] [expr {$strip_outer + 0.085}] [expr {$y_reset_n + 0.23}]
+
+    # NAND inputs on the lower gate contacts: sl_low, sen
+    set y_reset_n_gates [expr {$y_reset_n - 0.485}]
+    sa_nand_inputs $y_reset_n_gates $x_outer $x_inner
+
+    # reset_n and set_n out of the NMOS stack
+    set y_reset_n_out [expr {$y_reset_n + 0.1}]
+    sa_cut_both mcon 1.97 $y_reset_n_out
+    sa_cut_both via1 1.175 $y_reset_n_out
+    mirrored metal1 0.995 [expr {$y_reset_n_out - 0.13}] 2.115 [expr {$y_reset_n_out + 0.13}]
+    mirrored metal2 1.105 [expr {$y_reset_p - 0.18}] 1.245 $y_reset_n_out
+
+    # holdb and hold out of the NMOS stack
+    set y_hold_n_out [expr {$y_hold_n - 0.1}]
+    sa_cut_both mcon 1.97 $y_hold_n_out
+    sa_cut_both via1 2.0 $y_hold_n_out
+
+    # ---------------------------------------------------------------
+    # output latch NAND2, PMOS, gates facing the NMOS gates
+    sa_fet_pair pfet xbp2 xhp2 0.42 0.15 $x_outer $y_hold_p botc 0
+    sa_fet_pair pfet xbp1 xhp1 0.42 0.15 $x_inner $y_hold_p botc 0
+    mirrored li [expr {$strip_middle - 0.085}] [expr {$y_hold_p - 0.085}] 1.615 [expr {$y_hold_p + 0.085}]
+    mirrored li [expr {$x_outer - 0.165}] [expr {$y_hold_p + 0.445}] [expr {$x_outer + 0.165}] [expr {$y_hold_n - 0.4}]
+    mirrored li [expr {$x_inner - 0.165}] [expr {$y_hold_p + 0.445}] [expr {$x_inner + 0.165}] [expr {$y_hold_n - 0.4}]
+
+    # reset_n and set_n onto the latch inputs
+    set y_reset_link [expr {$y_hold_p + 0.6}]
+    sa_cut_both via1 1.175 $y_reset_link
+    sa_cut_both mcon $x_inner $y_reset_link
+    mirrored metal1 0.995 [expr {$y_reset_link - 0.13}] 1.895 [expr {$y_reset_link + 0.13}]
+
+    # cross-coupling of the output latch
+    set y_holdb_cross [expr {$y_hold_p + 1.0}]
+    set y_hold_cross [expr {$y_hold_p + 1.4}]
+    sa_cut via1 2.0 $y_holdb_cross
+    rect metal1 1.82 [expr {$y_holdb_cross - 0.13}] [sa_mirror [expr {$x_outer - 0.145}]] [expr {$y_holdb_cross + 0.13}]
+    sa_cut mcon [sa_mirror $x_outer] $y_holdb_cross
+    sa_cut via1 [sa_mirror 2.0] $y_hold_cross
+    rect metal1 [expr {$x_outer - 0.145}] [expr {$y_hold_cross - 0.13}] [sa_mirror 1.82] [expr {$y_hold_cross + 0.13}]
+    sa_cut mcon $x_outer $y_hold_cross
+    rect metal2 1.93 [expr {$y_sae + 0.07}] 2.07 $y_hold_n_out
+    rect metal2 [sa_mirror 2.13] $y_hold_cross [sa_mirror 1.87] $y_hold_n_out
+    rect metal2 [sa_mirror 2.07] $y_hold_p [sa_mirror 1.93] $y_hold_cross
+
+    # holdb and hold from the PMOS pair
+    sa_cut_both mcon 1.4 $y_hold_p
+    sa_cut_both via1 2.0 $y_hold_p
+    mirrored metal1 1.255 [expr {$y_hold_p - 0.13}] 2.18 [expr {$y_hold_p + 0.13}]
+
+    # PMOS sources down to the tap rail
+    mirrored li [expr {$strip_outer - 0.085}] $y_tap_nand [expr {$strip_outer + 0.085}] [expr {$y_hold_p - 0.2}]
+    mirrored li 1.885 $y_tap_nand 2.055 [expr {$y_hold_p - 0.2}]
+
+    # ---------------------------------------------------------------
+    # NAND vdd tap rail
+    sa_tap_rail n $y_tap_nand
+    sa_stack 1.59 $y_tap_nand
+    sa_stack [sa_mirror 1.59] $y_tap_nand
+
+    # reset and set NAND2, PMOS
+    sa_fet_pair pfet xrp2 xsp2 0.42 0.15 $x_outer $y_reset_p topc 0
+    sa_fet_pair pfet xrp1 xsp1 0.42 0.15 $x_inner $y_reset_p topc 0
+    mirrored li [expr {$strip_outer - 0.085}] [expr {$y_reset_p + 0.2}] [expr {$strip_outer + 0.085}] $y_tap_nand
+    mirrored li 1.885 [expr {$y_reset_p + 0.2}] 2.055 $y_tap_nand
+    mirrored li [expr {$strip_middle - 0.085}] [expr {$y_reset_p - 0.085}] 1.615 [expr {$y_reset_p + 0.085}]
+    sa_cut_both mcon 1.175 $y_reset_p
+    sa_cut_both via1 1.175 $y_reset_p
+
+    # NAND inputs on the gate contacts: sl_low, sen
+    set y_reset_p_gates [expr {$y_reset_p - 0.53}]
+    sa_nand_inputs $y_reset_p_gates $x_outer $x_inner
+
+    # ---------------------------------------------------------------
+    # delay chain, third and fourth stages, PMOS
+    sa_fet pfet xc3p 0.42 0.5 1.4 $y_late_p botc 0
+    sa_fet pfet xc4p 0.84 0.15 2.62 $y_late_p botc 0
+    rect li 0.92 $y_tap_chain 1.09 [expr {$y_late_p - 0.2}]
+    rect li 2.755 $y_tap_chain 2.925 [expr {$y_late_p - 0.3}]
+    sa_cut mcon 2.4 $y_late_p
+    sa_cut via1 2.4 $y_late_p
+
+    # chain2 onto the third-stage gate
+    set y_stage3_gate [expr {$y_late_p + 0.53}]
+    sa_cut mcon 1.3 $y_stage3_gate
+    sa_cut via1 1.0 $y_stage3_gate
+    rect metal1 0.82 [expr {$y_stage3_gate - 0.13}] 1.445 [expr {$y_stage3_gate + 0.13}]
+
+    # chain3 onto the fourth-stage gate and down
+    set y_stage4_gate [expr {$y_late_p + 0.74}]
+    sa_cut mcon 1.795 $y_late_p
+    sa_cut via1 1.55 $y_late_p
+    rect metal1 1.37 [expr {$y_late_p - 0.13}] 1.94 [expr {$y_late_p + 0.13}]
+    rect metal1 1.725 $y_late_p 1.865 [expr {$y_stage4_gate + 0.115}]
+    rect metal1 1.725 [expr {$y_stage4_gate - 0.115}] 2.765 [expr {$y_stage4_gate + 0.115}]
+    sa_cut mcon 2.62 $y_stage4_gate
+
+    # delay chain vdd tap rail
+    sa_tap_rail n $y_tap_chain
+    sa_stack 3.5 $y_tap_chain
+
+    # output inverter, second and first stages, PMOS
+    sa_fet pfet xop 0.84 0.15 $x_outer $y_early_p topc 0
+    sa_fet pfet xc2p 0.42 1.5 2.355 $y_early_p topc 0
+    sa_fet pfet xc1p 0.42 0.15 4.03 $y_early_p topc 0
+    rect li [expr {$strip_middle - 0.085}] [expr {$y_early_p + 0.3}] [expr {$strip_middle + 0.085}] $y_tap_chain
+    rect li 3.165 [expr {$y_early_p + 0.2}] 3.335 $y_tap_chain
+    rect li 4.165 [expr {$y_early_p + 0.2}] 4.335 $y_tap_chain
+
+    # output inverter, second and first stages, NMOS
+    sa_fet nfet xon 0.42 0.15 $x_outer $y_early_n botc 0
+    sa_fet nfet xc2n 0.42 0.15 2.355 $y_early_n botc 0
+    sa_fet nfet xc1n 0.42 0.15 4.03 $y_early_n botc 0
+    rect li [expr {$strip_middle - 0.085}] $y_tap_low [expr {$strip_middle + 0.085}] [expr {$y_early_n - 0.2}]
+    rect li 2.49 $y_tap_low 2.66 [expr {$y_early_n - 0.2}]
+    rect li 4.165 $y_tap_low 4.335 [expr {$y_early_n - 0.2}]
+
+    # gate columns
+    rect li [expr {$x_outer - 0.165}] [expr {$y_early_n + 0.4}] [expr {$x_outer + 0.165}] [expr {$y_early_p - 0.655}]
+    rect li 2.19 [expr {$y_early_n + 0.4}] 2.52 [expr {$y_early_p - 0.445}]
+    rect li 3.865 [expr {$y_early_n + 0.4}] 4.33 [expr {$y_early_p - 0.445}]
+
+    # sae onto the first stage
+    sa_stack 4.23 $y_sae
+
+    # chain1 to the second stage
+    set y_chain1 [expr {$y_sae - 0.2}]
+    sa_cut mcon 3.81 $y_early_n
+    sa_cut mcon 3.81 $y_early_p
+    rect metal1 3.74 $y_early_n 3.88 $y_early_p
+    rect metal1 2.21 [expr {$y_chain1 - 0.115}] 3.88 [expr {$y_chain1 + 0.115}]
+    sa_cut mcon 2.355 $y_chain1
+
+    # holdb onto the output inverter
+    set y_holdb_in [expr {$y_sae + 0.2}]
+    sa_cut via1 2.0 $y_holdb_in
+    rect metal1 [expr {$x_outer - 0.145}] [expr {$y_holdb_in - 0.13}] 2.18 [expr {$y_holdb_in + 0.13}]
+    sa_cut mcon $x_outer $y_holdb_in
+
+    # chain2 out of the second stage
+    sa_cut mcon 1.46 $y_early_p
+    sa_cut via1 1.0 $y_early_p
+    rect metal1 0.82 [expr {$y_early_p - 0.13}] 1.605 [expr {$y_early_p + 0.13}]
+    sa_cut mcon 2.135 $y_early_n
+    sa_cut via1 1.0 $y_early_n
+    rect metal1 0.82 [expr {$y_early_n - 0.13}] 2.28 [expr {$y_early_n + 0.13}]
+
+    # dout down to the bottom edge
+    sa_cut mcon $strip_outer $y_early_p
+    sa_cut via1 $strip_outer $y_early_p
+    sa_cut mcon $strip_outer $y_early_n
+    sa_cut via1 $strip_outer $y_early_n
+    rect metal2 [expr {$strip_outer - 0.07}] 0 [expr {$strip_outer + 0.07}] $y_early_p
+    pin dout metal2 [expr {$strip_outer - 0.14}] 0 [expr {$strip_outer + 0.14}] 0.4
+
+    # sen trunk, from the fourth stage to the isolation gates
+    rect metal2 2.33 [expr {$y_late_n - 0.13}] 2.47 [expr {$y_iso + 0.95}]
+
+    # ---------------------------------------------------------------
+    # lower vss tap rail
+    sa_tap_rail p $y_tap_low
+    sa_stack 3.3 $y_tap_low
+
+    # third and fourth stages, NMOS
+    sa_fet nfet xc3n 0.42 0.75 1.3 $y_late_n topc 0
+    sa_fet nfet xc4n 0.42 0.15 2.62 $y_late_n topc 0
+    rect li 0.695 [expr {$y_late_n + 0.2}] 0.865 $y_tap_low
+    rect li 2.755 [expr {$y_late_n + 0.2}] 2.925 $y_tap_low
+    sa_cut mcon 2.4 $y_late_n
+    sa_cut via1 2.4 $y_late_n
+
+    # chain2 onto the third-stage gate
+    set y_stage3_n_gate [expr {$y_late_n - 0.485}]
+    sa_cut mcon 1.05 $y_stage3_n_gate
+    sa_cut via1 1.0 $y_stage3_n_gate
+    rect metal2 0.93 $y_stage3_n_gate 1.07 $y_stage3_gate
+
+    # chain3 out of the third stage, onto the fourth-stage gate
+    sa_cut mcon 1.82 $y_late_n
+    sa_cut via1 1.55 $y_late_n
+    rect metal1 1.37 [expr {$y_late_n - 0.13}] 1.965 [expr {$y_late_n + 0.13}]
+    rect metal1 1.75 [expr {$y_stage3_n_gate - 0.115}] 1.89 $y_late_n
+    rect metal1 1.75 [expr {$y_stage3_n_gate - 0.115}] 2.765 [expr {$y_stage3_n_gate + 0.115}]
+    sa_cut mcon 2.62 $y_stage3_n_gate
+    rect metal2 1.48 $y_late_n 1.62 $y_late_p
+
+    # ---------------------------------------------------------------
+    # Each supply reaches the block in two separate wells or tap rails, so a
+    # metal2 strap joins its metal3 rails here: vdd on the left, vss on the right.
+    rect metal2 0.07 $y_tap_chain 0.21 $y_restore
+    rect metal2 4.59 $y_tap_low 4.73 $y_restore
+    foreach y [list $y_tap_chain $y_tap_nand $y_restore] {
+        via via2 0.07 [expr {$y - 0.14}] 0.35 [expr {$y + 0.14}]
+    }
+    foreach y [list $y_tap_low $y_tap_high] {
+        via via2 4.45 [expr {$y - 0.14}] 4.73 [expr {$y + 0.14}]
+    }
+
+    # metal3 rails and din
+    sa_rail vss $y_tap_low 0.4
+    sa_rail sae $y_sae 0.4
+    sa_rail vdd $y_tap_chain 0.4
+    sa_rail vdd $y_tap_nand 0.4
+    sa_rail vss $y_tap_high 0.4
+    sa_rail vdd $y_restore 0.4
+    pin din metal4 2.25 0 2.55 $top
+
+    # bitline ports
+    pin bl metal2 0.76 [expr {$top - 0.3}] 1.04 $top
+    pin blb metal2 3.76 [expr {$top - 0.3}] 4.04 $top
+
+    # probe points
+    set probes [dict create \
+        sl [sa_spot 1.77 [expr {$y_latch + 0.37}] 2.03 [expr {$y_latch + 0.63}]] \
+        slb [sa_spot 2.77 [expr {$y_latch + 0.37}] 3.03 [expr {$y_latch + 0.63}]] \
+        sen [sa_spot 2.27 [expr {$y_tail - 0.13}] 2.53 [expr {$y_tail + 0.13}]] \
+        hold [sa_spot 2.67 [expr {$y_hold_cross - 0.13}] 2.93 [expr {$y_hold_cross + 0.13}]] \
+        holdb [sa_spot 1.87 [expr {$y_holdb_cross - 0.13}] 2.13 [expr {$y_holdb_cross + 0.13}]]]
+    dict for {name spot} $probes {
+        tag $name {*}$spot
+    }
+    return $probes
+}

@@ -1,0 +1,103 @@
+"""Tests of the generated bench includes and the net names of both column netlists."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sram import stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO_DECKS = ("read_access", "pattern", "power", "standby")
+
+
+def test_committed_includes_are_up_to_date():
+    texts = stimulus.generated_texts()
+    assert sorted(path.name for path in stimulus.GENERATED_FOLDER.iterdir()) == sorted(texts)
+    for name, text in texts.items():
+        assert (stimulus.GENERATED_FOLDER / name).read_text() == text, name
+
+
+# names
+
+def test_schematic_names():
+    nodes = stimulus.storage_nodes("schematic")
+    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2)
+    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa.hold", "xmem.xcol3.xsa.holdb"} <= set(nodes)
+    assert stimulus.probe_nodes("schematic") == {
+        "last_bl_node": "xmem.xcol15.bl", "last_blb_node": "xmem.xcol15.blb", "last_sl_node": "xmem.xcol15.xsa.sl",
+        "last_slb_node": "xmem.xcol15.xsa.slb", "last_sen_node": "xmem.xcol15.xsa.sen"}
+
+
+def test_extracted_names_flatten_only_the_nets_inside_blocks():
+    nodes = stimulus.storage_nodes("extracted")
+    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2)
+    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa_hold", "xmem.xcol3.xsa_holdb"} <= set(nodes)
+    assert not [node for node in nodes if node.count(".") != 2]
+    assert stimulus.probe_nodes("extracted") == {
+        "last_bl_node": "xmem.xcol15.bl", "last_blb_node": "xmem.xcol15.blb", "last_sl_node": "xmem.xcol15.xsa_sl",
+        "last_slb_node": "xmem.xcol15.xsa_slb", "last_sen_node": "xmem.xcol15.xsa_sen"}
+
+
+def test_levels_follow_the_image_under_both_names():
+    bench = stimulus.BENCHES["read_access"]
+    for netlist, hold in (("schematic", "xsa.hold"), ("extracted", "xsa_hold")):
+        levels = stimulus.initial_levels(bench, netlist)
+        # word 10 holds 0x5555 and the others 0xAAAA; dout starts at 0xAAAA
+        assert levels["xmem.xcol0.q10"] == 1 and levels["xmem.xcol0.qb10"] == 0
+        assert levels["xmem.xcol0.q5"] == 0 and levels["xmem.xcol1.q5"] == 1
+        assert levels[f"xmem.xcol0.{hold}"] == 0 and levels[f"xmem.xcol1.{hold}"] == 1
+        assert set(levels) == set(stimulus.storage_nodes(netlist))
+
+
+def test_unknown_netlist_is_refused():
+    with pytest.raises(ValueError, match="nokit"):
+        stimulus.storage_nodes("nokit")
+
+
+# generated text
+
+def test_snapshot_starts_1_ps_before_each_window():
+    for name, start in (("read_access", "49.999n"), ("pattern", "9.999n"), ("power", "49.999n"), ("standby", "29.999n")):
+        assert f"set snapshot_from = {start}\n" in stimulus.ic_text(stimulus.BENCHES[name])
+
+
+def test_generator_writes_extracted_names(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sram.stimulus", "--netlist", "extracted", "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(stimulus.generated_texts())
+    nodes = (tmp_path / "macro_nodes.spice").read_text()
+    assert "set last_sl_node = xmem.xcol15.xsa_sl\n" in nodes and "xmem.xcol7.xsa_holdb" in nodes
+    image = (tmp_path / "pattern_ic.spice").read_text()
+    assert "v(xmem.xcol15.xsa_hold)=" in image
+    for path in tmp_path.iterdir():
+        assert "xsa." not in path.read_text(), path.name
+
+
+def test_generator_refuses_an_unknown_netlist(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sram.stimulus", "--netlist", "nokit", "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not list(tmp_path.iterdir())
+
+
+# the decks
+
+@pytest.mark.parametrize("name", MACRO_DECKS)
+def test_macro_deck_holds_no_inner_column_name(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert not re.search(r"xcol\d", deck)
+
+
+@pytest.mark.parametrize("name", MACRO_DECKS)
+def test_macro_deck_takes_the_snapshot_after_its_own_control_block(name):
+    lines = [line.strip() for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()]
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes[-4:] == ["generated/macro_nodes.spice", f"generated/{name}_stimulus.spice",
+                             f"generated/{name}_ic.spice", "generated/storage_snapshot.spice"]
+    snapshot = lines.index(".include generated/storage_snapshot.spice")
+    assert snapshot > max(index for index, line in enumerate(lines) if line == ".endc")
+    assert lines[snapshot + 1:] == [".end"]

@@ -1,8 +1,8 @@
 # sram16x16
 
-sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and the macro's main figure is read static noise margin.
+sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and one column is drawn in Magic and simulated, extracted, in all 16 places of the macro. The macro's main figure is read static noise margin.
 
-The bitcell comes from an iso-area sizing study that trades cell ratio against pull-up ratio and judges yield by cell sigma. The chosen cell has a 0.50 um pass gate, a 0.63 um pull-down and a 0.42 um pull-up (cell ratio 1.26, pull-up ratio 0.84, an estimated 3.17 um2). Why these ratios suit this kit is in [doc/sizing_study.rst](doc/sizing_study.rst). Every other block is plain.
+The bitcell comes from an iso-area sizing study that trades cell ratio against pull-up ratio and judges yield by cell sigma. The chosen cell has a 0.50 um pass gate, a 0.63 um pull-down and a 0.42 um pull-up (cell ratio 1.26, pull-up ratio 0.84). The study's footprint estimate was 3.17 um2 under dense rules, and the drawn cell, under ordinary logic rules, is 4.80 x 2.90 um (13.92 um2). Why these ratios suit this kit is in [doc/sizing_study.rst](doc/sizing_study.rst). Every other block is plain.
 
 ## Organisation
 
@@ -29,7 +29,9 @@ There is no column multiplexer, so a wordline selects a whole word. The clock ph
 | wdrv | cells/wdrv.spice | we buffer, din inverter, NMOS pull-down stacks |
 | senseamp | cells/senseamp.spice | PMOS isolation, latch with NMOS tail, sae-to-sen delay chain, sen-gated NAND output latch, dout driver |
 | predec, wldrv | cells/predec.spice, cells/wldrv.spice | 2-to-4 predecoder, NAND3 and wordline driver |
-| rowdec, column, sram16x16 | cells/rowdec.spice, cells/column.spice, cells/sram16x16.spice | levels above, with estimated wire capacitance |
+| rowdec | cells/rowdec.spice | level above the predecoders and drivers, with estimated wire capacitance (the decoder is not drawn) |
+| column, sram16x16 | cells/column.spice, cells/sram16x16.spice | levels above, typed out by sram/netlists.py (`python3 -m sram.netlists --out cells`); the sign-off holds them equal to a fresh type-out |
+| column layout | layout/column.tcl, with layout/bitcell.tcl, precharge.tcl, wdrv.tcl, senseamp.tcl and lib.tcl | Magic Tcl that draws the column from the kit's device generators (`make layout`, GDS in build/gds) |
 
 ## Timing
 
@@ -44,6 +46,26 @@ A cycle is 20 ns, with the clock high for the access half. Times are from the ri
 | a, din | stable from 15 ns of the previous cycle through the access half | same |
 
 The decoder is static and gated by wl_en, and the macro has no input register. Address and data must not change while the clock is high. dout takes the read word while sen is high and holds it through the next precharge and through write cycles.
+
+## Layout
+
+One column is drawn by layout/column.tcl in Magic from the kit's device generators, one block a file, under ordinary logic rules. It is 4.80 um wide, the pitch of the bitcell, and every block fills that width, so that 16 columns can be placed side by side with every other one mirrored. From the bottom it holds the sense amplifier, the write driver, the precharge and 16 bitcells, every odd row upside down so that neighbouring rows share their rails.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| bitcell | 4.80 x 2.90 | 13.92 |
+| precharge | 4.80 x 4.36 | 20.93 |
+| write driver | 4.80 x 4.30 | 20.64 |
+| sense amplifier | 4.80 x 21.65 | 103.92 |
+| column | 4.80 x 76.71 | 368.21 |
+
+bl and blb run on metal2 at fixed tracks through every block. Wordlines run on poly strapped with metal1, the phase lines and the periphery's supply lines on metal3 across the full width, and din comes up from the bottom edge on metal4. The supply lines of the blocks are joined by metal4 straps (vdd, vss) down the periphery and by a metal2 vss strap and a metal3 vdd_array strap down the array. Every port and every net that a bench probes or initialises (every q and qb, bl, blb, and the sense amplifier's sl, slb, sen, hold and holdb) is labelled on metal in the column's top cell, so the flat extraction keeps the schematic's names, with xsa/sl written xsa_sl.
+
+The latch pairs of the sense amplifier (isolation, latch, restoring and detector devices) are mirrored about the column's centre line, both devices of a pair drawn in the same orientation, with equal wiring on sl and slb. Every pair has mirror-image neighbours on both sides, so no dummy devices were needed. The column_caps bench reads the extracted netlist: sl and slb carry 3.56 and 3.57 fF of wire (0.35 % apart) and the same junction area and perimeter, and bl and blb 12.35 and 12.37 fF (0.13 % apart), also with equal junctions. Six rows of signoff/column.toml hold each of these differences within 2 %.
+
+The same bench measures the total load of each bitline and of one column's share of a wordline (wire, junctions and gates) by small-signal admittance at 100 MHz, in the read state with every cell holding 1 and din low. A bitline is 22 to 29 fF, against the 40 fF that the plan's energy and split budgets assumed, and a wordline takes 2.5 to 2.7 fF a column, so 40 to 43 fF across the 16 columns, against the plan's 40 fF. Extraction gives the same wire capacitance at every corner. The figures are from `signoff run signoff/column.toml` of 2026-12-25 (build/signoff/column/spec/column_caps).
+
+`make layout-plot` renders the column and the bitcell to doc/layout_column.png and doc/layout_bitcell.png with layout/plot.py.
 
 ## Results
 
@@ -87,18 +109,29 @@ The whole run took 21 minutes of wall time with 5 cores given to it (97 CPU minu
 
 ## Using it
 
-The project needs the `signoff` command installed on the machine (see `signoff help`), ngspice, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt.
+The project needs the `signoff` command installed on the machine (see `signoff help`), ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with venv. `make` puts the pinned packages of requirements.txt into a virtual environment under build/venv the first time it needs them.
 
 ```
 make          # typical-corner margin and pattern benches, then their table
 make test     # unit tests, then the whole signoff run on every configuration in signoff/
 ```
 
-`make sizing-study` reruns the bitcell study (about 5 CPU minutes), and `make stimulus` types out the macro benches' stimulus from sram/stimulus.py. Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff/pending are closed, `signoff run` ends with SIGNOFF OPEN.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the column and its blocks into build/gds (Magic, a few seconds) |
+| `make layout-plot` | small PNG views of the column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
+| `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
+| `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI, written to doc/crossings.rst (about 10 CPU minutes) |
+| `make sizing-study` | reruns the bitcell study (about 5 CPU minutes) |
+
+Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff/pending are closed, `signoff run signoff/sram16x16.toml` ends with SIGNOFF OPEN.
 
 ## Open items
 
-The column is not drawn in Magic yet, so the macro benches run on the schematic column with estimated wire loads. The response-surface margin model and the March C- self-test controller are not written yet, and their rows stand open. Each open item, with its reason, is in signoff/pending, and CI prints that list.
+The response-surface margin model and the March C- self-test controller are not written yet, and their rows stand open. The row decoder is not drawn, so it keeps its estimated wire loads. Each open item, with its reason, is in signoff/pending, and CI prints that list.
 
 ## Documents
 
@@ -106,6 +139,8 @@ The column is not drawn in Magic yet, so the macro benches run on the schematic 
 |---|---|
 | doc/sizing_study.rst | the iso-area study, the chosen ratios and why |
 | doc/design_review.rst | the plan's review cases and what covers each |
-| doc/design_notes.rst | design failures met, with cause and fix |
+| doc/design_notes.rst | design failures met, with cause and fix, and the read path's tracking by corner |
+| doc/crossings.rst | each block's shortest bench at the supply and temperature crossings (generated by `make crossings`) |
+| doc/layout_column.png, doc/layout_bitcell.png | the drawn column and bitcell (generated by `make layout-plot`) |
 
 The study follows Section IV of "Performance and Area Scaling Benefits of FD-SOI Technology for 6-T SRAM Cells at the 22-nm Node" (C. Shin et al., IEEE Transactions on Electron Devices, 2010).
