@@ -12,7 +12,8 @@ xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xenp2 en_row en_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* wire along the 16 rows, estimates
+* Wire along the 16 rows, estimated, because the decoder is not drawn (the
+* drawn column holds the wordline and phase-line wire across the array)
 cen_row en_row vss 6f
 clow0 low0 vss 5f
 clow1 low1 vss 5f

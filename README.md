@@ -69,43 +69,51 @@ The same bench measures the total load of each bitline and of one column's share
 
 ## Results
 
-All figures below are from one whole `signoff run signoff/sram16x16.toml` of this tree on 2026-12-25, on the schematic netlist (no block is drawn yet), with the kit's models at each corner. A run writes its table to build/signoff/sram16x16/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit 3848bfb on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| read SNM, 1.5 V, both temperature ends | at least 120 mV | 227.0 mV | sf, 125 C | met (schematic) |
-| write margin, 1.5 and 1.95 V, both ends | at least 250 mV | 393.7 mV | fs, 125 C, 1.5 V | met (schematic) |
-| read-SNM cell sigma, 200 samples, 1.5 V, every corner, both ends | at least 4.5 | 9.78 | sf, 125 C | met (schematic) |
-| stretch: the same at least 6 | at least 6 | 9.78 | sf, 125 C | met (schematic) |
-| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 7.14 mV | ss, 125 C, 1.95 V | met (schematic) |
-| read access, ss, 1.5 V, both ends | at most 6 ns | 2.80 ns | ss, -40 C | met (schematic) |
-| checkerboard and inverse, bit errors, tt | 0 | 0 | tt | met (schematic) |
-| the same at every corner | 0 | 0 | all five | met (schematic) |
-| power, reads and writes alternating, tt | at most 0.3 mW | 0.248 mW | tt | met (schematic) |
-| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 3.91 uA | ff | met (schematic) |
-| latch split at sen half swing, last column, every corner, both ends | at least 100 mV | 533 mV | ss, -40 C | met (schematic) |
-| dout changes during writes | 0 | 0 | every corner | met (schematic) |
-| storage nodes at mid-rail at each macro bench's window | 0 | 0 | every run | met (schematic) |
-| model read SNM against the transistors | at most 10 mV | not built | | open |
-| self-test bench, reset test, setup and hold slack, route | | not built | | open |
+The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, and with the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. The schematic figures of the macro benches, from the whole run of the first cut on the same date (no block drawn, estimated wire loads), stand beside them for comparison.
 
-The power splits into 0.139 mW from vdd and 0.109 mW from vdd_array. The signoff verdict of that run is SIGNOFF OPEN: every row that is built is met, and every open item is listed in signoff/pending. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst.
+| Row | Limit | Worst | Where | Source | Schematic column | Status |
+|---|---|---|---|---|---|---|
+| read SNM, 1.5 V, both temperature ends | at least 120 mV | 227.0 mV | sf, 125 C | schematic cell | | met |
+| write margin, 1.5 and 1.95 V, both ends | at least 250 mV | 393.7 mV | fs, 125 C, 1.5 V | schematic cell | | met |
+| read-SNM cell sigma (smaller lobe), 200 samples, 1.5 V, every corner, both ends | at least 4.5 (stretch 6) | 9.78 | sf, 125 C | schematic cell | | met |
+| the same for lobe q0 alone | at least 4.5 (stretch 6) | 7.31 | sf, 125 C | schematic cell | | met |
+| the same for lobe q1 alone | at least 4.5 (stretch 6) | 8.12 | sf, 125 C | schematic cell | | met |
+| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 7.14 mV | ss, 125 C, 1.95 V | schematic sense amplifier | | met |
+| read access, ss, 1.5 V, both ends | at most 6 ns | 4.91 ns | ss, -40 C | extracted column | 2.80 ns | met |
+| checkerboard and inverse, bit errors, tt | 0 | 0 | tt | extracted column | 0 | met |
+| the same at every corner | 0 | 0 | all five | extracted column | 0 | met |
+| power, reads and writes alternating, tt | at most 0.3 mW | 0.278 mW | tt | extracted column | 0.248 mW | met |
+| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 3.92 uA | ff | extracted column | 3.91 uA | met |
+| latch split at sen half swing, last column, every corner, both ends | at least 100 mV | 539 mV | sf, -40 C | extracted column | 533 mV (ss, -40 C) | met |
+| latch split, 3 mismatch samples, ff and fs, 1.95 V, -40 C | at least 100 mV | 980 mV | ff, sample 2 | extracted column | | met |
+| read access, the same samples | at most 6 ns | 1.94 ns | fs, sample 3 | extracted column | | met |
+| dout changes during writes | 0 | 0 | every corner | extracted column | 0 | met |
+| storage nodes at mid-rail at each macro bench's window | 0 | 0 | every run | extracted column | 0 | met |
+| column alone: 0 and 1 written against the opposite data and read back, 50 MHz | 0 | 0 | every corner, both ends | extracted column | | met |
+| column alone: sl against slb, bl against blb, wire, junction area and perimeter | at most 2 % | 0.35 % (sl wire) | every corner | extracted column | | met |
+| model read SNM against the transistors | at most 10 mV | not built | | | | open |
+| self-test bench, reset test, setup and hold slack, route | | not built | | | | open |
+
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault), and signoff/sram16x16.toml ends SIGNOFF OPEN with 18 of 24 rows met and the six open rows of the model and the self-test on the pending list. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
 
 ## Run time
 
-CPU seconds of one run, measured on this machine with one ngspice thread a run. The macro costs about 8 CPU seconds a 20 ns cycle at tt, plus about 28 s to parse and find the operating point, and takes about 2.1 GB of memory.
+Seconds a run in that CI run, from each run's files, with eight runs on the eight cores at once and one ngspice thread a run. With the extracted column the macro costs about 12 s a 20 ns cycle at tt, against 8 s on the schematic, plus about 23 s to parse and find the operating point.
 
-| Bench | Runs in one signoff run | CPU s a run |
+| Bench | Runs in one signoff run | Seconds a run |
 |---|---|---|
-| read_snm (nominal and the 200 samples of both cell sigma rows) | 10 + 2,000 | about 0.7 |
+| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | about 0.7 |
 | write_margin | 20 | about 0.7 |
 | sa_offset (14 short transients in one run) | 1,000 | 1.2 to 1.3 |
-| read_access (4 cycles) | 10 | 38 to 106 (ff, -40 C is the slowest) |
-| pattern (64 cycles) | 5 | 542 to 564 |
-| power (10 cycles) | 1 | 104 |
-| standby (3 idle cycles) | 1 | 35 |
+| read_access (4 cycles, nominal and the 6 mismatch samples) | 10 + 6 | 66 to 120 (ff, -40 C, 1.95 V is the slowest) |
+| pattern (64 cycles) | 5 | 752 to 802 |
+| power (10 cycles) | 1 | 145 |
+| standby (3 idle cycles) | 1 | 42 |
+| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 15 |
 
-The whole run took 21 minutes of wall time with 5 cores given to it (97 CPU minutes), and the five pattern runs are the long pole. Each macro bench's `minutes` in signoff/sram16x16.toml is 2.7 to 5 times its slowest measured run.
+The whole CI run took 18 min 40 s of wall time on 8 cores (128 CPU minutes, with the apt and pip set-up and the unit tests), and the five pattern runs are the long pole. Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 6 times its slowest run there.
 
 ## Using it
 
