@@ -55,8 +55,10 @@ netlists: $(VENV_STAMP)
 # that fails with status 0, so the GDS must be there afterwards.
 layout:
 	rm -f build/gds/*.gds
-	$(MAGIC) layout/column.tcl </dev/null
-	@test -s build/gds/column.gds || { echo "layout: layout/column.tcl wrote no build/gds/column.gds"; exit 1; }
+	mkdir -p build/gds
+	$(MAGIC) layout/column.tcl </dev/null >build/gds/magic.log 2>&1
+	@grep "^column:" build/gds/magic.log || true
+	@test -s build/gds/column.gds || { echo "layout: layout/column.tcl wrote no build/gds/column.gds (see build/gds/magic.log)"; exit 1; }
 
 # small PNG views of the column and the bitcell for the docs, with the kit's klayout Python
 layout-plot: layout

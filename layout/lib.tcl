@@ -79,3 +79,15 @@ proc bitline_tracks {height} {
     pin bl metal2 0.76 0 1.04 $height
     pin blb metal2 3.76 0 4.04 $height
 }
+
+# metal1 bus over a row of li contacts whose lower edge is at y, from the
+# first contact to the last one or to x_end
+proc contact_bus {xs y {x_end ""}} {
+    foreach x $xs {
+        via mcon $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+    }
+    if {$x_end eq ""} {
+        set x_end [expr {[lindex $xs end] + 0.2}]
+    }
+    rect m1 [expr {[lindex $xs 0] - 0.03}] [expr {$y - 0.06}] $x_end [expr {$y + 0.23}]
+}

@@ -54,12 +54,8 @@ proc draw_precharge {} {
     rect li 2.315 2.245 2.485 2.575
 
     # vdd and vss buses on metal1, taken up to their metal3 lines
-    foreach x {1.295 2.315 2.895} {
-        via mcon $x 1.255 [expr {$x + 0.17}] 1.425
-        via mcon $x 2.325 [expr {$x + 0.17}] 2.495
-    }
-    rect m1 1.265 1.195 3.095 1.485
-    rect m1 1.265 2.265 3.095 2.555
+    contact_bus {1.295 2.315 2.895} 1.255
+    contact_bus {1.295 2.315 2.895} 2.325
     via via1 2.27 1.21 2.53 1.47
     via via2 2.26 1.10 2.54 1.38
     via via1 2.27 2.28 2.53 2.54

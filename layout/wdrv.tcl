@@ -71,12 +71,8 @@ proc draw_wdrv {} {
     rect li 0.455 1.61 0.625 1.94
 
     # vdd and vss buses on metal1, taken up to their metal3 lines
-    foreach x {0.455 1.095 2.885 4.085} {
-        via mcon $x 0.62 [expr {$x + 0.17}] 0.79
-        via mcon $x 1.69 [expr {$x + 0.17}] 1.86
-    }
-    rect m1 0.425 0.56 4.285 0.85
-    rect m1 0.425 1.63 4.33 1.92
+    contact_bus {0.455 1.095 2.885 4.085} 0.62
+    contact_bus {0.455 1.095 2.885 4.085} 1.69 4.33
     via mcon 0.50 2.315 0.67 2.485
     rect m1 0.47 1.92 0.70 2.545
     via mcon 4.13 2.315 4.30 2.485

@@ -128,12 +128,14 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the column and its blocks into build/gds (Magic, a few seconds) |
+| `make layout` | draws the column and its blocks into build/gds (Magic, a few seconds, its log in build/gds/magic.log) |
 | `make layout-plot` | small PNG views of the column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
 | `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
 | `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, written to doc/crossings.rst (about 10 CPU minutes) |
 | `make sizing-study` | reruns the bitcell study (about 5 CPU minutes) |
+
+The macro benches probe and initialise the extracted column's net names (xsa_sl, xsa_hold). To run them on the schematic column with `signoff sim ... --schematic`, type out the schematic names first with `python3 -m sram.stimulus --netlist schematic`, and run `make stimulus` afterwards.
 
 Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff/pending are closed, `signoff run signoff/sram16x16.toml` ends with SIGNOFF OPEN.
 
