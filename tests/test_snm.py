@@ -42,6 +42,16 @@ def test_unequal_lobes_in_the_other_order():
     assert lobes.snm == pytest.approx(0.8, abs=0.002)
 
 
+def test_squares_sit_in_their_lobes():
+    (q0_a, q0_b), (q1_a, q1_b) = snm.squares(*step_curves(0.9, 0.8))
+    lobes = snm.lobes(*step_curves(0.9, 0.8))
+    for (a, b), size in (((q0_a, q0_b), lobes.q0), ((q1_a, q1_b), lobes.q1)):
+        assert abs(a[0] - b[0]) == pytest.approx(size, abs=1e-9)
+        assert abs(a[1] - b[1]) == pytest.approx(size, abs=1e-9)
+    assert max(q0_a[0], q0_b[0]) <= 0.9 + 0.002 and min(q0_a[1], q0_b[1]) >= 0.8 - 0.002
+    assert min(q1_a[0], q1_b[0]) >= 0.9 - 0.002 and max(q1_a[1], q1_b[1]) <= 0.8 + 0.002
+
+
 def test_symmetric_smooth_butterfly():
     q = np.linspace(0, VDD, 500)
     qb = VDD / 2 * (1 - np.tanh(6 * (q - VDD / 2)))

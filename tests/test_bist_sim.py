@@ -1,0 +1,107 @@
+"""Tests of the bist_sim command bench: summary parsing, tool errors and a real run of both benches."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sram import bist_sim
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BENCH_LOG = """failure: coupling down-1 below: not detected (expected in element 6, ...)
+failure: address 7 on no word: first failing read at 6 with bits ffff, expected 7 with bits ffff
+failures = 2
+tb/mbist_tb.sv:225: $finish called at 98401000 (1ps)
+"""
+
+RESET_LOG = """unknown: fail_bits[3] is x after reset with the clock stopped
+unknown_outputs = 1
+tb/mbist_reset_tb.sv:73: $finish called at 141000 (1ps)
+"""
+
+
+def test_summary_of_good_logs():
+    assert bist_sim.summary(BENCH_LOG, "failures") == 2
+    assert bist_sim.summary(RESET_LOG, "unknown_outputs") == 1
+    assert bist_sim.summary("failures = 0\n", "failures") == 0
+
+
+def test_failure_lines_are_not_the_summary():
+    with pytest.raises(bist_sim.BenchError, match="no summary line"):
+        bist_sim.summary("failure: clean run: no done within 640 cycles\n", "failures")
+
+
+def test_missing_summary_fails():
+    with pytest.raises(bist_sim.BenchError, match="no summary line"):
+        bist_sim.summary(BENCH_LOG.replace("failures = 2\n", ""), "failures")
+
+
+@pytest.mark.parametrize("line", ["failures = ", "failures = x", "failures = -1", "failures = 2.5",
+                                  "failures=3", "failures = 3 of 15"])
+def test_garbled_summary_fails(line):
+    with pytest.raises(bist_sim.BenchError, match="not understood"):
+        bist_sim.summary(f"{line}\n", "failures")
+
+
+def test_two_summaries_fail():
+    with pytest.raises(bist_sim.BenchError, match="2 summary lines"):
+        bist_sim.summary("failures = 0\nfailures = 0\n", "failures")
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(shutil, "which", lambda name: None if name == "vvp" else f"/usr/local/bin/{name}")
+    assert bist_sim.main(["--out", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "vvp is not on PATH" in captured.err
+    assert "failures =" not in captured.out
+
+
+def test_no_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bist_sim.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def project_copy(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    for folder in ("rtl", "tb"):
+        shutil.copytree(ROOT / folder, root / folder)
+    monkeypatch.setattr(bist_sim, "ROOT", root)
+    return root
+
+
+def test_compile_error_fails(tmp_path, monkeypatch, capsys):
+    root = project_copy(tmp_path, monkeypatch)
+    source = root / "rtl" / "mbist.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    assert bist_sim.main(["--out", str(tmp_path / "out")]) == 1
+    assert "could not compile mbist_tb" in capsys.readouterr().err
+
+
+def test_crashed_bench_fails(tmp_path, monkeypatch, capsys):
+    root = project_copy(tmp_path, monkeypatch)
+    (root / "tb" / "mbist_reset_tb.sv").write_text(
+        'module mbist_reset_tb;\ninitial $fatal(1, "stopped");\nendmodule\n')
+    assert bist_sim.main(["--out", str(tmp_path / "out")]) == 1
+    assert "vvp ended mbist_reset_tb with exit code" in capsys.readouterr().err
+
+
+def test_bench_without_summary_fails(tmp_path, monkeypatch, capsys):
+    root = project_copy(tmp_path, monkeypatch)
+    (root / "tb" / "mbist_reset_tb.sv").write_text("module mbist_reset_tb;\ninitial $finish;\nendmodule\n")
+    assert bist_sim.main(["--out", str(tmp_path / "out")]) == 1
+    captured = capsys.readouterr()
+    assert "mbist_reset_tb: no summary line 'unknown_outputs = N'" in captured.err
+    assert captured.out == ""
+
+
+def test_both_benches_pass(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sram.bist_sim", "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+    assert (tmp_path / "mbist_tb.log").is_file()
+    assert (tmp_path / "mbist_reset_tb.log").is_file()
