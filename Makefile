@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # pinned packages of the venv first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test unit signoff stimulus netlists layout layout-plot crossings sizing-study clean
+.PHONY: all typical test unit signoff stimulus netlists layout layout-plot datasheet crossings sizing-study clean
 
 all: typical
 
@@ -63,6 +63,12 @@ layout:
 # small PNG views of the column and the bitcell for the docs, with the kit's klayout Python
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
+
+# The datasheet's curves, from the folders of the last `make signoff` (or
+# `signoff run signoff/sram16x16.toml`) and the margin model's records in them.
+SIGNOFF_RUN ?= build/signoff/sram16x16
+datasheet: layout-plot
+	$(PYTHON) -m sram.datasheet --run $(SIGNOFF_RUN) --out doc
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.rst
 crossings: stimulus layout

@@ -160,6 +160,45 @@ Extracted sense path slower than the schematic
    vdd_array fell from 0.109 to 0.091 mW, because the drawn bitline is about
    25 fF rather than the 40 fF estimate.
 
+Margin model
+------------
+
+One circuit for both fixtures
+   The first model deck held the read fixture and the two write cells in one
+   circuit, so every read sweep also solved the write cells and every write
+   sweep the read cell. A corner took 310 CPU s (sf, with supplies down to
+   0.6 V). The write cells now sit in a second circuit that the same ngspice
+   process loads with ``source`` after the read points, and the wordline sweep
+   steps by 2 mV instead of 1 mV. A corner now takes 110 to 120 CPU s with
+   supplies down to 0.3 V. The write margins moved by up to 1.2 mV with the
+   coarser step, which the trip point's interpolation between steps explains.
+
+Vmin not bracketed
+   With supplies down to 0.6 V the smaller-lobe form of the cell sigma was
+   still 4.73 at sf, 125 C, and at tt the lobe form stayed above 4.5 down to
+   0.4 V, so the bench printed only bounds. The supplies now go down in 0.1 V
+   steps to 0.3 V, stopping once both forms are below 4.5, and every corner
+   is bracketed.
+
+Self-test controller
+--------------------
+
+Compare at the sampling edge missed setup
+   The first controller compared dout with the expected word at the very
+   falling edge that sampled it. dout may arrive 6 ns after the rising edge,
+   so the XOR, the 16-input OR and the first-failure enable had 4 ns, and the
+   routed block missed setup by 2.05 ns at the slow corner (ss, -40 C,
+   1.44 V). dout is now registered at that edge and compared during the next
+   cycle, and done rises one cycle after busy falls.
+
+Port buffers were delay cells
+   With the registered compare the worst path became the address output at
+   +0.31 ns, 2.16 ns of it in the port buffer. The flow's buffer_ports had
+   chosen clkdlybuf4s50_1 for every port. BUFFER_PORTS_ARGS now names buf_2,
+   and setup slack is 1.43 ns. The hold check on the outputs was also set to
+   the falling edge itself, because the wordline closes at 8.0 ns and we at
+   8.5 ns, 1.5 ns or more before that edge.
+
 Read path tracking
 ------------------
 

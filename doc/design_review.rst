@@ -4,7 +4,8 @@ Design review
 Cases 1 to 11 come from the review of the plan, each worked through by hand or
 by a short run before any design work, and cases 12 and 13 from a second
 reading of it. Cases 14 to 21 come from the review before the drawn column and
-from the corner and layout step itself. The table keeps what each case showed,
+from the corner and layout step itself, and cases 22 to 24 from the same
+review's reading of the margin model and the self-test. The table keeps what each case showed,
 what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -46,8 +47,10 @@ what was done about it, and the test or run that covers it now.
        model would fall back to typical thresholds at every corner.
      - serious
      - Deviations are added to the kit's own delvto.
-     - tests/test_deviation.py (at ss, both device types); the model's own
-       check of its zero-deviation figure comes with the model
+     - tests/test_deviation.py (at ss, both device types), and the
+       model_check row: the model bench runs the read_snm deck itself at its
+       corner and 1.5 V and its difference from the fit's zero-deviation read
+       SNM is held within 1 mV at every corner
    * - 5
      - A design point far out at 1.2 V leaves one lobe, and an extractor that
        returns 0 or raises clips or stops the fit.
@@ -104,8 +107,12 @@ what was done about it, and the test or run that covers it now.
      - serious
      - The controller must launch on the falling edge, and its behavioural
        array must flag any input change while the clock is high.
-     - not built yet: the rule stands in the self-test's open item in
-       signoff/pending and comes with the controller and its bench
+     - bist_sim: every register of rtl/mbist.sv is clocked on the falling
+       edge, and the behavioural array (tb/sram_array.sv) counts every change
+       of a, din or we while the clock is high, and within 5 ns before the
+       rising edge, as a failure of bist_bench. bist_flow times the same
+       window on the routed controller (output delays against both edges in
+       flow/mbist/constraint.sdc).
    * - 13
      - The pattern bench compared dout only at 9.5 ns, before sense enable
        falls. A dout that flips when the isolation devices reconnect would
@@ -180,3 +187,33 @@ what was done about it, and the test or run that covers it now.
      - sram/netlists.py types them out, and the sign-off holds the committed
        pair equal to a fresh build.
      - the rebuilt check of signoff/sram16x16.toml
+   * - 22
+     - A pull-down typed at 0.42 um instead of 0.63 um is refitted by the
+       model in the same run, so its agreement with the transistors stays
+       under 10 mV. A check against a stored read SNM would crash the bench
+       instead of failing a row, and at tt it cannot see a bare ``alter``.
+     - serious
+     - The model bench runs the read_snm deck itself, exits non-zero only
+       when a simulation or a parse fails, and prints a bound where Vmin is
+       not bracketed. The model's per-lobe cell sigma at 1.5 V is held at
+       4.5 or more at sf, 125 C.
+     - the model_lobe_sigma row and the planted fault pulldown_narrow
+       (tests/faults/pulldown_narrow.patch), which brings that figure to 4.18
+   * - 23
+     - With coupling faults injected only with a rising aggressor, elements 2
+       and 4 of March C- catch them all, so a controller whose fifth element
+       runs upward would pass.
+     - serious
+     - All four idempotent coupling faults are injected with the aggressor
+       above and below the victim, and the bench checks the element and
+       background that first detect each fault against the prediction in
+       tb/mbist_tb.sv.
+     - bist_bench, and the planted fault mbist_element5_upward, after which
+       two coupling faults are first seen in the checkerboard pass
+   * - 24
+     - Supplies added below 1.2 V to bracket Vmin would put the model's
+       worst agreement outside the specified range.
+     - note
+     - snm_error_mv covers the fitted supplies from 1.2 to 1.95 V, and the
+       supplies below are reported apart as snm_error_below_range_mv.
+     - the model_snm row (sram/model_bench.py)

@@ -1,0 +1,622 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, on
+SKY130 for a processor's register and scratch store. It does one read or one
+write every clock cycle at 50 MHz, from 1.5 to 1.95 V and from -40 to 125 C.
+The macro has no input register and no timing generator of its own: the SoC
+derives the four phases (pch_b, wl_en, we and sae) from its clock. Every word is
+one row, so there is no column multiplexer, and each of the 16 columns has its
+own precharge, write driver and sense amplifier. The macro's main figure is read
+static noise margin, and its bitcell comes from an iso-area sizing study that
+judges yield by cell sigma.
+
+A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
+described at the end of this page.
+
+Unless a figure names another run, it comes from ``signoff run
+signoff/sram16x16.toml`` of 2026-12-25 on the tree committed as a711a06 (every
+value in build/signoff/sram16x16/spec/values.csv of that run). The Source column
+says whether a figure comes from the schematic, from the drawn and extracted
+column, or from the margin model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 60
+
+   * - Pin
+     - Dir
+     - Function
+   * - a[3:0]
+     - in
+     - word address, stable from 5 ns before the rising edge until the falling edge
+   * - din[15:0]
+     - in
+     - write data, with the same timing as a
+   * - dout[15:0]
+     - out
+     - read data, valid at most 6 ns after the rising edge of a read and held
+       until the next read's sense enable
+   * - pch_b
+     - in
+     - precharge, active low, low during the clock-low half
+   * - wl_en
+     - in
+     - wordline enable, high from 0.3 to 8.0 ns after the rising edge
+   * - we
+     - in
+     - write enable, high from 0.3 to 8.5 ns on a write cycle, low on a read
+   * - sae
+     - in
+     - sense enable, high from 0.3 to 10 ns on a read cycle, low on a write
+   * - vdd
+     - supply
+     - periphery supply, 1.5 to 1.95 V
+   * - vdd_array
+     - supply
+     - cells and precharge devices, tied to vdd in use (apart only to measure
+       the array's standby current)
+   * - vss
+     - supply
+     - ground
+
+Each dout was loaded in every run by a minimum inverter of kit devices and 5 fF
+of wire, and every input was driven through 1 kOhm with 100 ps edges.
+
+Timing
+------
+
+A cycle is 20 ns. The clock is high for the access half and low for the
+precharge half, and times are from the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Read cycle
+     - Write cycle
+   * - pch_b
+     - high 0 to 10 ns, low (precharging) 10 to 20 ns
+     - same
+   * - wl_en
+     - high 0.3 to 8.0 ns
+     - same
+   * - sae
+     - high 0.3 to 10 ns
+     - low
+   * - we
+     - low
+     - high 0.3 to 8.5 ns
+   * - a, din
+     - change at 15 ns of the previous cycle, stable through the access half
+     - same
+
+The decoder is static and gated by wl_en, so an address that changes during
+precharge reaches no wordline. Address and data must not change while the
+clock is high, because the macro has no input register. dout takes the read
+word while the sense amplifier's internal enable is high, and it holds that
+word through the following precharge and through write cycles.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply (vdd, vdd_array)
+     - 1.5 to 1.95 V
+   * - temperature
+     - -40 to 125 C
+   * - clock
+     - 50 MHz, 50 % duty cycle
+   * - process corners run
+     - tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V,
+       125 C) and fs (1.5 V, -40 C), each with the other temperature end and
+       supply where a row asks for them
+
+In this kit sf has the strong NMOS and the weak PMOS, so read stability is
+judged there, hot, and fs has the weak NMOS, so writes are judged there.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 18 14
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - read SNM, 1.5 V, both temperature ends
+     - at least 120 mV
+     - 227.0 mV
+     - sf, 125 C
+     - schematic cell
+   * - write margin, 1.5 and 1.95 V, both ends
+     - at least 250 mV
+     - 393.7 mV
+     - fs, 125 C, 1.5 V
+     - schematic cell
+   * - read cell sigma (smaller lobe), 200 mismatch samples, 1.5 V
+     - at least 4.5
+     - 9.78
+     - sf, 125 C
+     - schematic cell
+   * - the same for each lobe alone (q0, q1)
+     - at least 4.5
+     - 7.31, 8.12
+     - sf, 125 C
+     - schematic cell
+   * - sense amplifier offset sigma, 50 samples, both supplies and ends
+     - at most 15 mV
+     - 7.14 mV
+     - ss, 125 C, 1.95 V
+     - schematic sense amplifier
+   * - read access, clock edge to dout, ss, 1.5 V, both ends
+     - at most 6 ns
+     - 4.91 ns
+     - ss, -40 C
+     - extracted column
+   * - checkerboard and inverse at 50 MHz, bit errors
+     - 0
+     - 0
+     - every corner
+     - extracted column
+   * - power, reads and writes alternating, tt, 1.8 V, 27 C
+     - at most 0.3 mW
+     - 0.278 mW
+     - tt
+     - extracted column
+   * - array standby current, ff, 1.95 V, 125 C (stretch)
+     - at most 5 uA
+     - 3.92 uA
+     - ff
+     - extracted column
+   * - latch split at sense enable, last column
+     - at least 100 mV
+     - 539 mV
+     - sf, -40 C
+     - extracted column
+   * - model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V
+     - at most 10 mV
+     - 0.13 mV
+     - ss, -40 C
+     - model against schematic cell
+   * - model's per-lobe read cell sigma, 1.5 V
+     - at least 4.5
+     - 7.88
+     - sf, 125 C
+     - model
+   * - self-test bench and reset test
+     - 0 failures
+     - 0
+     -
+     - RTL
+   * - self-test controller, setup and hold slack at 50 MHz, 5 % derate
+     - at least 0 ns
+     - 1.43 and 0.16 ns
+     - slow and fast corners
+     - routed controller
+
+The decoder is not drawn, so the macro benches run the drawn column, extracted
+with its wire capacitance, in all 16 places beside the schematic decoder with
+estimated wire loads. The README lists every row with its run and the figures
+of the schematic column beside the extracted ones.
+
+Bitcell
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Threshold sigma
+   * - pass gate
+     - 0.50/0.15
+     - 44 mV
+   * - pull-down
+     - 0.63/0.15
+     - 33 mV
+   * - pull-up
+     - 0.42/0.15
+     - 23 mV
+
+The cell ratio (W_PD/W_PG) is 1.26 and the pull-up ratio (W_PU/W_PG) is 0.84.
+The drawn cell is 4.80 x 2.90 um (13.92 um2) under the kit's ordinary logic
+rules.
+
+These ratios come from the iso-area study in doc/sizing_study.rst, which
+follows Section IV of "Performance and Area Scaling Benefits of FD-SOI
+Technology for 6-T SRAM Cells at the 22-nm Node" (Shin et al., 2010). At a
+fixed footprint the pass gate is widened, which lowers both ratios together,
+and each point is judged by the smaller of its read and write cell sigmas.
+
+The reasons are this kit's own:
+
+- The kit's mismatch grows much faster than one over the square root of the
+  area for small devices, and a 0.42 um pass gate has a threshold sigma of
+  55 mV. Widening it to 0.50 um brings that to 44 mV. The cell ratio falls from
+  1.50 to 1.26 and the nominal read SNM by 18 mV, but the read cell sigma holds
+  at 7.9 in the study while the write cell sigma rises from 7.7 to 11.3.
+- The kit's PMOS is weak, so a minimum-width pull-up (0.42 um, the kit's
+  smallest) is easily overpowered in a write and needs no long channel. The
+  same weakness makes sf, hot, the worst read corner.
+- The devices are 1.8 V ones run from 1.5 V up, so the threshold is a large
+  share of the supply and a cell ratio of 1.26 still leaves 227 mV of read SNM
+  at the worst corner. The cell ratio near 2 of the FD-SOI study's cells is not
+  needed.
+- The smallest footprint whose best point reaches 6 sigma on both margins was
+  taken. Wider pull-downs buy read cell sigma 11.9 for 11 % more area and 18
+  for 34 % more, which are the iso-yield steps of the study.
+
+.. image:: datasheet_butterfly.png
+   :alt: read butterfly of the cell at sf, 125 C, 1.5 V with the largest square in each lobe
+
+The butterfly above is the read_snm bench's own run at the worst read corner
+(sf, 125 C, 1.5 V). Both lobes are 227.0 mV, because the schematic cell is
+symmetric.
+
+Margins against supply
+----------------------
+
+The margin model (sram/model.py, run by sram/model_bench.py) fits a
+second-order response surface over the six devices' threshold deviations to
+each read lobe and to the write trip point of each side, as in Chapter 5 of
+"Performance of SRAM with Nanoscale Transistors" (C.-S. Lu, 2006). Each
+surface has 28 coefficients and is fitted by least squares to a central
+composite design of 45 points (the half fraction of the six-factor cube at
+one sigma, twelve axial points at 2.38 sigma, and the centre). A deviation is
+added to the kit's own threshold shift of each device, in units of that
+device's kit sigma. The bench fits at each corner's temperature and at 1.95,
+1.8, 1.5 and 1.2 V, then at lower supplies in 0.1 V steps until the cell
+sigma has fallen below 4.5 in both forms, with read surfaces only there.
+
+From the surfaces the model gives read SNM (the smaller lobe at zero
+deviation), write margin (VDD minus the trip point, worse side) and cell sigma
+in two forms. The per-lobe form is the closed-form mean over standard
+deviation of each lobe's quadratic under Gaussian deviations, the smaller of
+the two lobes, and it is what sets yield. The smaller-lobe form is mean over
+sigma of the smaller of the two lobes, from 200,000 fixed-seed samples of the
+surfaces, as the locked cell sigma row takes it. Vmin is the supply at which
+cell sigma falls to 4.5, interpolated between fitted supplies.
+
+.. image:: datasheet_margins.png
+   :alt: model read SNM and read cell sigma against supply at each corner
+
+.. list-table:: Model figures at each corner's temperature
+   :header-rows: 1
+
+   * - Corner
+     - Read SNM, 1.5 V (mV)
+     - Cell sigma, 1.5 V, each lobe / smaller lobe
+     - Write margin, 1.5 V (mV)
+     - Write cell sigma, 1.5 V
+     - Vmin, each lobe / smaller lobe (V)
+     - Model error, 1.2 to 1.95 V (mV)
+   * - tt, 27 C
+     - 311.2
+     - 10.73 / 13.96
+     - 522.9
+     - 14.05
+     - 0.373 / 0.353
+     - 0.09
+   * - ss, -40 C
+     - 326.4
+     - 11.67 / 15.08
+     - 501.1
+     - 13.31
+     - 0.543 / 0.531
+     - 0.13
+   * - ff, 125 C
+     - 268.6
+     - 9.16 / 11.90
+     - 546.8
+     - 14.48
+     - 0.459 / 0.440
+     - 0.06
+   * - sf, 125 C
+     - 227.0
+     - 7.88 / 9.98
+     - 652.1
+     - 17.44
+     - 0.663 / 0.571
+     - 0.12
+   * - fs, -40 C
+     - 379.9
+     - 13.19 / 17.31
+     - 395.6
+     - 10.78
+     - 0.526 / 0.512
+     - 0.05
+
+The model error is the largest difference between the model's read SNM and the
+transistors' on 30 fixed-seed deviation samples that the fit never used, at
+each of the four supplies from 1.2 to 1.95 V. At the supplies below 1.2 V it is
+reported apart, and it is largest at ss, -40 C (7.2 mV, near 0.5 V, where the
+devices are deep in subthreshold). The model's zero-deviation read SNM at 1.5 V
+is within 0.001 mV of the read_snm deck at every corner, which the bench runs
+itself, so the deviation step keeps each corner's own threshold shift.
+
+Read Vmin by cell sigma lies between 0.35 and 0.66 V at every corner, far
+below the 1.5 V floor of the operating range. The write margin falls faster:
+at fs, -40 C and 1.2 V it is 210 mV with a write cell sigma of 5.5, so writes
+set the lower supply limit of this cell well before reads do.
+
+The model's cell sigma at 1.5 V sits close to the 200-sample rows at the same
+corner and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, each lobe
+     - Samples, q0 / q1
+     - Model, smaller lobe
+     - Samples, smaller lobe
+   * - ss, -40 C
+     - 11.67
+     - 10.83 / 12.02
+     - 15.08
+     - 14.91
+   * - ff, 125 C
+     - 9.16
+     - 8.52 / 9.35
+     - 11.90
+     - 11.74
+   * - sf, 125 C
+     - 7.88
+     - 7.31 / 8.12
+     - 9.98
+     - 9.78
+   * - fs, -40 C
+     - 13.19
+     - 12.25 / 13.45
+     - 17.31
+     - 17.11
+
+(The sampled rows run tt at -40 and 125 C only, where they give 10.41 / 11.54
+and 9.30 / 10.22 per lobe, either side of the model's 10.73 at 27 C.) The model
+gives the two lobes the same cell sigma, because the schematic cell is
+symmetric and the design treats both sides alike. The samples split them by
+about 10 % in the same direction at every corner, because the rows draw the
+same 200 fixed seeds at every corner, and the standard error of a cell sigma
+near 8 from 200 samples is about 5 %. The model lies between the two lobes at
+every corner, 1 to 3 % above their mean. The smaller-lobe form agrees within
+2 %.
+
+What the model assumes:
+
+- Mismatch is a threshold shift only, Gaussian and independent between
+  devices, with the kit's own sigma for each device size. That is the kit's
+  mismatch model (its oxide and mobility terms are off).
+- The surfaces are quadratic in the deviations. The design spans 2.38 sigma
+  on each axis, and the fit's largest residual on its own points is 1.1 mV.
+  Cell sigma far in the tails rests on that quadratic.
+- Each corner runs at its own temperature only. The sampled rows cover both
+  ends at 1.5 V.
+- Write figures are not checked against the transistors by a row of their
+  own. The write_margin row checks the nominal cell on the transistors.
+
+Read access
+-----------
+
+.. image:: datasheet_read_access.png
+   :alt: clock, wordlines, bitlines, latch nodes, sense enable and dout of bit 15 during two reads at ss, -40 C
+
+Two reads at ss, -40 C, 1.5 V, on the extracted column (the read_access bench
+of the same run). Word 5 holds 0x5555 and word 10 holds 0xAAAA, so dout15 turns
+both ways. The bitline falls fully before the sense amplifier fires, because
+the sense enable is timed by a delay chain that is long at this corner, and
+dout is valid 4.91 ns after the rising edge at worst.
+
+Self-test
+---------
+
+rtl/mbist.sv runs March C- on the macro at the system clock. While busy is
+high the SoC routes the controller's address, data and operation to the macro,
+and the controller checks every word it reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 6 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - macro clock, 50 MHz
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, sets every output to 0
+   * - start
+     - in
+     - 1
+     - starts a run when idle (ignored while busy)
+   * - sram_a
+     - out
+     - 4
+     - address to the macro
+   * - sram_din
+     - out
+     - 16
+     - write data to the macro
+   * - sram_we
+     - out
+     - 1
+     - operation of the next clock-high half (1 write, 0 read)
+   * - sram_dout
+     - in
+     - 16
+     - the macro's dout
+   * - busy
+     - out
+     - 1
+     - run in progress, the select of the SoC's multiplexer
+   * - done
+     - out
+     - 1
+     - run ended, held until the next start
+   * - fail
+     - out
+     - 1
+     - at least one read mismatched
+   * - fail_addr
+     - out
+     - 4
+     - address of the first failing read
+   * - fail_bits
+     - out
+     - 16
+     - bits of that read that differed from the expected word
+   * - fail_element
+     - out
+     - 3
+     - March element (1 to 6) of that read, 0 when none
+   * - fail_background
+     - out
+     - 1
+     - background of that read (0 solid, 1 checkerboard)
+
+Every register is clocked on the falling edge. Each falling edge launches
+sram_a, sram_din and sram_we for the following clock-high half, so they settle
+during precharge and never change while a wordline is open. The falling edge
+that ends a read's access half registers dout, 4 ns after the macro's 6 ns
+access limit, and the word is compared during the next cycle.
+
+.. list-table:: March C-, run once with each background
+   :header-rows: 1
+
+   * - Element
+     - Order
+     - Operations
+   * - 1
+     - up
+     - w0
+   * - 2
+     - up
+     - r0, w1
+   * - 3
+     - up
+     - r1, w0
+   * - 4
+     - down
+     - r0, w1
+   * - 5
+     - down
+     - r1, w0
+   * - 6
+     - up
+     - r0
+
+The solid background writes 0 as 0x0000 and 1 as 0xFFFF. The checkerboard
+writes 0 as 0x5555 at even addresses and 0xAAAA at odd ones, and 1 as the
+inverse, so neighbouring cells in a row and in a column hold opposite data. A
+run is 320 operations, one a cycle. busy is high for those 320 cycles from the
+falling edge that takes start, and done rises one cycle after busy falls, 321
+cycles (6.42 us) after start was taken. The first mismatch is latched and the
+run goes on to the end. The run overwrites every word, and afterwards the macro
+holds the checkerboard.
+
+To use it, release rst_n, raise start for one cycle, route sram_a, sram_din
+and sram_we to the macro while busy is high (sram_we chooses between the write
+phases and the read phases), and wait for done. Then read fail and, where it is
+set, the four fail fields.
+
+The self-checking bench (tb/mbist_tb.sv) runs the controller against a
+behavioural model of the macro's pins (tb/sram_array.sv), which counts any
+change of a, din or we while the clock is high, or within 5 ns before the
+rising edge, and drives dout unknown until 6 ns after the rising edge of a
+read. It injects stuck-at 0 and 1, transition faults both ways, all four
+idempotent coupling faults with the aggressor above and below the victim, and
+two address-decoder faults, and checks the element and background that first
+detect each one against the March C- prediction. Every fault is detected in
+its predicted element and the clean run passes. The reset test
+(tb/mbist_reset_tb.sv) finds no unknown output after reset. Both run in
+Icarus as the bist_sim bench.
+
+Through the kit's stock OpenROAD flow on sky130hd (flow/mbist/, the bist_flow
+bench), at 50 MHz with a 5 % derate, the controller has 1.43 ns of setup slack
+at the slow corner (ss, -40 C, 1.44 V Liberty, the nearest below 1.5 V) and
+0.16 ns of hold slack at the fast corner (ff, -40 C, 1.95 V), with no routing
+or antenna violation. The die is 95 x 95 um (9,093 um2), with 454 cells
+besides fill, 77 of them flip-flops. The flow took 81 s of wall time and 97 CPU
+s on 2 cores in that run.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Size (um)
+     - Area (um2)
+     - Per bit (um2)
+   * - bitcell, drawn under logic rules
+     - 4.80 x 2.90
+     - 13.92
+     - 13.92
+   * - column (16 cells, precharge, write driver, sense amplifier)
+     - 4.80 x 76.71
+     - 368.2
+     - 23.0
+   * - 16 columns side by side, decoder not drawn
+     - 76.8 x 76.71
+     - 5,891
+     - 23.0
+   * - kit's OpenRAM single-port cell (sky130_fd_bd_sram__openram_sp_cell)
+     - 1.20 x 1.58
+     - 1.90
+     - 1.90
+   * - kit's OpenRAM dual-port cell (sky130_fd_bd_sram__openram_dp_cell)
+     - 3.12 x 1.975
+     - 6.16
+     - 6.16
+   * - kit's macro sky130_sram_1kbyte_1rw1r_32x256_8 (8,192 bits)
+     - 479.78 x 397.5
+     - 190,713
+     - 23.3
+   * - kit's macro sky130_sram_2kbyte_1rw1r_32x512_8 (16,384 bits)
+     - 683.1 x 416.54
+     - 284,539
+     - 17.4
+
+The sizes of the kit's cells and macros are read from their LEF views in the
+PDK. The kit's cells are drawn under the foundry's SRAM rules, with waivers
+that logic rules do not allow, and its macros share their periphery among many
+more bits. The specification sets no area limit.
+
+.. image:: layout_column.png
+   :alt: the drawn column in Magic
+
+What is not covered
+-------------------
+
+- The bitcell's margins, its cell sigma and the sense amplifier's offset are
+  judged on the schematic, with estimated junctions.
+- The row decoder is not drawn. It keeps its estimated wire capacitance, and
+  the extracted column carries wire capacitance but no wire resistance.
+- The macro has no Liberty, LEF or abstract view, and its supply grid, antenna
+  and density checks were not run. The column's layout passes DRC and LVS on
+  its own.
+- The self-test controller was taken through the flow on its own, not placed
+  beside the macro, and its outputs were timed against the macro's needs in
+  constraints rather than against a macro view.
+- The model's assumptions are listed above. Its write figures and the supplies
+  below 1.2 V are not checked by any row.
+- Noise of the sense amplifier is not simulated (ngspice's devices are silent
+  in transient), and its offset rows cover mismatch only.
+- Every row of the specification is met, and signoff/pending holds no open
+  item.

@@ -32,6 +32,8 @@ There is no column multiplexer, so a wordline selects a whole word. The clock ph
 | rowdec | cells/rowdec.spice | level above the predecoders and drivers, with estimated wire capacitance (the decoder is not drawn) |
 | column, sram16x16 | cells/column.spice, cells/sram16x16.spice | levels above, typed out by sram/netlists.py (`python3 -m sram.netlists --out cells`); the sign-off holds them equal to a fresh type-out |
 | column layout | layout/column.tcl, with layout/bitcell.tcl, precharge.tcl, wdrv.tcl, senseamp.tcl and lib.tcl | Magic Tcl that draws the column from the kit's device generators (`make layout`, GDS in build/gds) |
+| margin model | sram/model.py, sram/model_bench.py | response surfaces of both read lobes and both write trip points over the six threshold deviations, fitted at each corner and checked on the transistors (the model bench) |
+| self-test | rtl/mbist.sv, with tb/ and flow/mbist/ | March C- controller, its behavioural array and benches (Icarus), and its run through the stock OpenROAD flow on sky130hd |
 
 ## Timing
 
@@ -93,10 +95,18 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | storage nodes at mid-rail at each macro bench's window | 0 | 0 | every run | extracted column | 0 | met |
 | column alone: 0 and 1 written against the opposite data and read back, 50 MHz | 0 | 0 | every corner, both ends | extracted column | | met |
 | column alone: sl against slb, bl against blb, wire, junction area and perimeter | at most 2 % | 0.35 % (sl wire) | every corner | extracted column | | met |
-| model read SNM against the transistors | at most 10 mV | not built | | | | open |
-| self-test bench, reset test, setup and hold slack, route | | not built | | | | open |
+| model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V, every corner | at most 10 mV | 0.13 mV | ss, -40 C | model against schematic cell | | met |
+| model's zero-deviation read SNM against the read_snm deck, 1.5 V, every corner | within 1 mV | 0.001 mV | every corner | model against schematic cell | | met |
+| model's per-lobe read cell sigma, 1.5 V, worst read corner | at least 4.5 | 7.88 | sf, 125 C | model | | met |
+| model's smaller-lobe read cell sigma, 1.5 V | (no row) | 9.98 | sf, 125 C | model | | |
+| model's read Vmin (per-lobe cell sigma falls to 4.5) | (no row) | 0.66 V | sf, 125 C | model | | |
+| self-test bench: mismatches, missed faults, faults first seen in the wrong element | 0 | 0 | | RTL (Icarus) | | met |
+| self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | | met |
+| self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.43 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | | met |
+| self-test controller hold slack | at least 0 ns | 0.16 ns | fast (ff, -40 C, 1.95 V) | routed controller | | met |
+| self-test controller route and antenna violations | 0 | 0 | | routed controller | | met |
 
-The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault), and signoff/sram16x16.toml ends SIGNOFF OPEN with 18 of 24 rows met and the six open rows of the model and the self-test on the pending list. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault). signoff/sram16x16.toml ends SIGNOFF PASS with its 26 rows met and its three planted faults caught (pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward by bist_bench), in `signoff run signoff/sram16x16.toml` of 2026-12-25 on the tree committed as a711a06. The model's figures at every corner, its curves against supply and its comparison with the 200-sample rows are in doc/datasheet.rst. At sf, 125 C, 1.5 V the model gives 7.88 for each lobe and 9.98 for the smaller lobe, against 7.31 and 8.12 per lobe and 9.78 for the smaller lobe from the 200 samples. The model's two lobes are equal because the cell is symmetric, while the samples split them by about 10 % because the same 200 seeds are drawn at every corner, and the standard error of a cell sigma near 8 from 200 samples is about 5 %. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
 
 ## Run time
 
@@ -111,13 +121,16 @@ Seconds a run in that CI run, from each run's files, with eight runs on the eigh
 | pattern (64 cycles) | 5 | 752 to 802 |
 | power (10 cycles) | 1 | 145 |
 | standby (3 idle cycles) | 1 | 42 |
+| model (fit, 30 check samples and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 105 to 118 (102 to 114 CPU s) |
+| bist_sim (both Icarus benches) | 1 | under 1 |
+| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 81 (97 CPU s) |
 | column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 15 |
 
 The whole CI run took 18 min 40 s of wall time on 8 cores (128 CPU minutes, with the apt and pip set-up and the unit tests), and the five pattern runs are the long pole. Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 6 times its slowest run there.
 
 ## Using it
 
-The project needs the `signoff` command installed on the machine (see `signoff help`), ngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with venv. `make` puts the pinned packages of requirements.txt into a virtual environment under build/venv the first time it needs them.
+The project needs the `signoff` command installed on the machine (see `signoff help`), ngspice, Magic, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with venv. `make` puts the pinned packages of requirements.txt into a virtual environment under build/venv the first time it needs them.
 
 ```
 make          # typical-corner margin and pattern benches, then their table
@@ -130,6 +143,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the column and its blocks into build/gds (Magic, a few seconds, its log in build/gds/magic.log) |
 | `make layout-plot` | small PNG views of the column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
+| `make datasheet` | the datasheet's curves in doc/ (sram/datasheet.py), from the folders of the last `make signoff` in build/signoff/sram16x16 |
 | `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
 | `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, written to doc/crossings.rst (about 10 CPU minutes) |
@@ -141,16 +155,18 @@ Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff
 
 ## Open items
 
-The response-surface margin model and the March C- self-test controller are not written yet, and their rows stand open. The row decoder is not drawn, so it keeps its estimated wire loads. Each open item, with its reason, is in signoff/pending, and CI prints that list.
+signoff/pending holds no item: every row and part of the specification is built and met. The row decoder is not drawn, so it keeps its estimated wire loads, and what the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
 
 ## Documents
 
 | File | What |
 |---|---|
+| doc/datasheet.rst | what an SoC team reads first: pins, timing, conditions, results by corner with their source, the margin model's curves, the self-test and the area |
 | doc/sizing_study.rst | the iso-area study, the chosen ratios and why |
 | doc/design_review.rst | the plan's review cases and what covers each |
 | doc/design_notes.rst | design failures met, with cause and fix, and the read path's tracking by corner |
 | doc/crossings.rst | each block's shortest bench at the supply and temperature crossings (generated by `make crossings`) |
 | doc/layout_column.png, doc/layout_bitcell.png | the drawn column and bitcell (generated by `make layout-plot`) |
+| doc/datasheet_*.png | the datasheet's curves (generated by `make datasheet`) |
 
-The study follows Section IV of "Performance and Area Scaling Benefits of FD-SOI Technology for 6-T SRAM Cells at the 22-nm Node" (C. Shin et al., IEEE Transactions on Electron Devices, 2010).
+The study follows Section IV of "Performance and Area Scaling Benefits of FD-SOI Technology for 6-T SRAM Cells at the 22-nm Node" (C. Shin et al., IEEE Transactions on Electron Devices, 2010). The margin model's central composite design and second-order response surfaces follow Chapter 5 of "Performance of SRAM with Nanoscale Transistors" (C.-S. Lu, master's thesis, National Chiao Tung University, 2006).
