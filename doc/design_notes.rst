@@ -169,9 +169,11 @@ One circuit for both fixtures
    sweep the read cell. A corner took 310 CPU s (sf, with supplies down to
    0.6 V). The write cells now sit in a second circuit that the same ngspice
    process loads with ``source`` after the read points, and the wordline sweep
-   steps by 2 mV instead of 1 mV. A corner now takes 110 to 120 CPU s with
+   steps by 2 mV instead of 1 mV. A corner now takes 100 to 120 CPU s with
    supplies down to 0.3 V. The write margins moved by up to 1.2 mV with the
    coarser step, which the trip point's interpolation between steps explains.
+   Both timings come from ``signoff sim signoff/sram16x16.toml model --corner
+   sf`` before and after the change, and from the sign-off runs since.
 
 Vmin not bracketed
    With supplies down to 0.6 V the smaller-lobe form of the cell sigma was
@@ -188,16 +190,18 @@ Compare at the sampling edge missed setup
    falling edge that sampled it. dout may arrive 6 ns after the rising edge,
    so the XOR, the 16-input OR and the first-failure enable had 4 ns, and the
    routed block missed setup by 2.05 ns at the slow corner (ss, -40 C,
-   1.44 V). dout is now registered at that edge and compared during the next
-   cycle, and done rises one cycle after busy falls.
+   1.44 V) in ``python3 -m sram.bist_flow``. dout is now registered at that
+   edge and compared during the next cycle, and done rises one cycle after
+   busy falls.
 
 Port buffers were delay cells
    With the registered compare the worst path became the address output at
    +0.31 ns, 2.16 ns of it in the port buffer. The flow's buffer_ports had
    chosen clkdlybuf4s50_1 for every port. BUFFER_PORTS_ARGS now names buf_2,
-   and setup slack is 1.43 ns. The hold check on the outputs was also set to
-   the falling edge itself, because the wordline closes at 8.0 ns and we at
-   8.5 ns, 1.5 ns or more before that edge.
+   and setup slack rose to 1.43 ns in the next run of the same bench. The
+   hold check on the outputs was also set to the falling edge itself, because
+   the wordline closes at 8.0 ns and we at 8.5 ns, 1.5 ns or more before that
+   edge.
 
 Read path tracking
 ------------------

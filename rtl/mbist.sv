@@ -39,20 +39,18 @@ module mbist (
     logic       ending;
     logic       finishing;
 
-    // read awaiting its compare
-    logic        check;
-    logic [15:0] check_word;
-    logic [3:0]  check_address;
-    logic [2:0]  check_element;
-    logic        check_background;
+    // a read on its way to the compare
+    typedef struct packed {
+        logic        valid;
+        logic [15:0] word;
+        logic [3:0]  address;
+        logic [2:0]  element;
+        logic        background;
+    } read_t;
 
-    // read registered at the end of its access half, compared in the next cycle
+    read_t       launched;    // in its access half
+    read_t       registered;  // its dout captured at the end of that half
     logic [15:0] captured;
-    logic        compare;
-    logic [15:0] compare_word;
-    logic [3:0]  compare_address;
-    logic [2:0]  compare_element;
-    logic        compare_background;
 
     // operation at the March position
     logic        paired;
@@ -81,7 +79,7 @@ module mbist (
 
     // Written as logic rather than as a condition so that an unknown dout
     // makes fail unknown instead of passing in simulation.
-    assign found = compare & (|(captured ^ compare_word));
+    assign found = registered.valid & (|(captured ^ registered.word));
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -101,35 +99,23 @@ module mbist (
             background <= 1'b0;
             ending <= 1'b0;
             finishing <= 1'b0;
-            check <= 1'b0;
-            check_word <= 16'h0000;
-            check_address <= 4'd0;
-            check_element <= 3'd0;
-            check_background <= 1'b0;
+            launched <= '0;
+            registered <= '0;
             captured <= 16'h0000;
-            compare <= 1'b0;
-            compare_word <= 16'h0000;
-            compare_address <= 4'd0;
-            compare_element <= 3'd0;
-            compare_background <= 1'b0;
         end else begin
             // compare the read registered one cycle ago
             fail <= fail | found;
             if (found && !fail) begin
-                fail_addr <= compare_address;
-                fail_bits <= captured ^ compare_word;
-                fail_element <= compare_element;
-                fail_background <= compare_background;
+                fail_addr <= registered.address;
+                fail_bits <= captured ^ registered.word;
+                fail_element <= registered.element;
+                fail_background <= registered.background;
             end
 
             // register the read that just ended
             captured <= sram_dout;
-            compare <= check;
-            compare_word <= check_word;
-            compare_address <= check_address;
-            compare_element <= check_element;
-            compare_background <= check_background;
-            check <= 1'b0;
+            registered <= launched;
+            launched.valid <= 1'b0;
             sram_we <= 1'b0;
 
             // run control
@@ -159,11 +145,7 @@ module mbist (
                 sram_a <= address;
                 sram_din <= word;
                 sram_we <= write;
-                check <= !write;
-                check_word <= word;
-                check_address <= address;
-                check_element <= element;
-                check_background <= background;
+                launched <= {!write, word, address, element, background};
             end
 
             // step, back to the start position after the last operation

@@ -1,6 +1,7 @@
 """Curves of the datasheet, from a sign-off run's folders and the margin model's records in them."""
 
 import argparse
+import csv
 import json
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ from .model import CELL_SIGMA_LIMIT
 BUTTERFLY = Path("spec/read_snm/sf_temp_125_vdd_1.5")
 READ_ACCESS = Path("spec/read_access/ss_temp_-40_vdd_1.5")
 MODEL = Path("spec/model")
+VALUES = Path("spec/values.csv")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:orange", "fs": "tab:green"}
 DPI = 100
@@ -29,11 +31,27 @@ def _pyplot():
     return plt
 
 
+def run_value(run, row, where):
+    """One value of the run's spec/values.csv, so that a curve can be held to the figure the run judged."""
+    path = run / VALUES
+    try:
+        with path.open() as stream:
+            found = [float(line["value"]) for line in csv.DictReader(stream) if line["row"] == row and line["where"] == where]
+    except (OSError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if len(found) != 1:
+        raise DatasheetError(f"{path} holds {len(found)} values of {row} at {where}, not one")
+    return found[0]
+
+
 def butterfly(run, out):
     folder = run / BUTTERFLY
     curve_a = snm.read_wrdata(folder / "butterfly_a.txt")
     curve_b = snm.read_wrdata(folder / "butterfly_b.txt")
     lobes = snm.lobes(curve_a, curve_b)
+    judged = run_value(run, "read_snm", "sf temp=125 vdd=1.5")
+    if abs(1e3 * lobes.snm - judged) > 0.01:
+        raise DatasheetError(f"the butterfly files give {1e3 * lobes.snm:.3f} mV, the run judged {judged} mV")
     plt = _pyplot()
     figure, axes = plt.subplots(figsize=(4.6, 4.4), dpi=DPI)
     axes.plot(curve_a[:, 0], curve_a[:, 1], color="tab:blue", label="q forced, qb")
@@ -102,6 +120,7 @@ def margins(records, out):
 
 def read_access(run, out):
     waves = macro_post.read_waves(run / READ_ACCESS / macro_post.WAVES)
+    access = run_value(run, "read_access", "ss temp=-40 vdd=1.5")
     first = stimulus.FIRST_EDGE_NS + stimulus.PERIOD_NS * stimulus.BENCHES["read_access"].window
     start, stop = first - 2, first + 2 * stimulus.PERIOD_NS
     shown = (waves["time"] >= start) & (waves["time"] <= stop)
@@ -119,7 +138,8 @@ def read_access(run, out):
         axes.set_ylabel("V")
         axes.legend(fontsize=7, ncol=4, loc="center right")
         axes.grid(alpha=0.3)
-    rows[0].set_title(f"Reads of words 5 and 10, ss, -40 C, 1.5 V, extracted column (bit {stimulus.SENSED_COLUMN})", fontsize=9)
+    rows[0].set_title(f"Reads of words 5 and 10, ss, -40 C, 1.5 V, extracted column (bit {stimulus.SENSED_COLUMN});"
+                      f" access {access:.2f} ns, worst bit", fontsize=9)
     rows[-1].set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(out / "datasheet_read_access.png")
