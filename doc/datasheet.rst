@@ -14,9 +14,11 @@ judges yield by cell sigma.
 A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
 described at the end of this page.
 
-Unless a figure names another run, it comes from ``signoff run
-signoff/sram16x16.toml`` of 2026-12-25 on the tree committed as a711a06 (every
-value in build/signoff/sram16x16/spec/values.csv of that run). The Source column
+Unless a figure names another run, it comes from the clean-clone CI run of
+commit 0ec8328 on 2026-12-25 (``bash .ci/run``, which runs ``signoff run`` on
+every configuration), and every value is in that run's
+build/signoff/sram16x16/spec/values.csv. The curves were drawn from the same
+run by ``make datasheet``. The Source column
 says whether a figure comes from the schematic, from the drawn and extracted
 column, or from the margin model.
 
@@ -201,7 +203,7 @@ Results
      - RTL
    * - self-test controller, setup and hold slack at 50 MHz, 5 % derate
      - at least 0 ns
-     - 1.43 and 0.16 ns
+     - 1.51 and 0.155 ns
      - slow and fast corners
      - routed controller
 
@@ -547,12 +549,12 @@ its predicted element and the clean run passes. The reset test
 Icarus as the bist_sim bench.
 
 Through the kit's stock OpenROAD flow on sky130hd (flow/mbist/, the bist_flow
-bench), at 50 MHz with a 5 % derate, the controller has 1.43 ns of setup slack
+bench), at 50 MHz with a 5 % derate, the controller has 1.51 ns of setup slack
 at the slow corner (ss, -40 C, 1.44 V Liberty, the nearest below 1.5 V) and
-0.16 ns of hold slack at the fast corner (ff, -40 C, 1.95 V), with no routing
-or antenna violation. The die is 95 x 95 um (9,093 um2), with 454 cells
-besides fill, 77 of them flip-flops. The flow took 81 s of wall time and 97 CPU
-s on 2 cores in that run.
+0.155 ns of hold slack at the fast corner (ff, -40 C, 1.95 V), with no routing
+or antenna violation. The die is 96 x 96 um (9,269 um2), with 456 cells
+besides fill, 77 of them flip-flops. The flow took 85 s of wall time and 106
+CPU s on 2 cores in that run.
 
 Area
 ----

@@ -138,8 +138,8 @@ def read_access(run, out):
         axes.set_ylabel("V")
         axes.legend(fontsize=7, ncol=4, loc="center right")
         axes.grid(alpha=0.3)
-    rows[0].set_title(f"Reads of words 5 and 10, ss, -40 C, 1.5 V, extracted column (bit {stimulus.SENSED_COLUMN});"
-                      f" access {access:.2f} ns, worst bit", fontsize=9)
+    rows[0].set_title(f"Reads of words 5 and 10, ss, -40 C, 1.5 V, extracted column, bit {stimulus.SENSED_COLUMN}\n"
+                      f"read access {access:.2f} ns (worst bit and polarity)", fontsize=9)
     rows[-1].set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(out / "datasheet_read_access.png")

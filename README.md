@@ -71,7 +71,7 @@ The same bench measures the total load of each bitline and of one column's share
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 3848bfb on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit 0ec8328 on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
 The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, and with the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. The schematic figures of the macro benches, from the whole run of the first cut on the same date (no block drawn, estimated wire loads), stand beside them for comparison.
 
@@ -102,11 +102,11 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | model's read Vmin (per-lobe cell sigma falls to 4.5) | (no row) | 0.66 V | sf, 125 C | model | | |
 | self-test bench: mismatches, missed faults, faults first seen in the wrong element | 0 | 0 | | RTL (Icarus) | | met |
 | self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | | met |
-| self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.43 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | | met |
-| self-test controller hold slack | at least 0 ns | 0.16 ns | fast (ff, -40 C, 1.95 V) | routed controller | | met |
+| self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.51 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | | met |
+| self-test controller hold slack | at least 0 ns | 0.155 ns | fast (ff, -40 C, 1.95 V) | routed controller | | met |
 | self-test controller route and antenna violations | 0 | 0 | | routed controller | | met |
 
-The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault). signoff/sram16x16.toml ends SIGNOFF PASS with its 26 rows met and its three planted faults caught (pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward by bist_bench), in `signoff run signoff/sram16x16.toml` of 2026-12-25 on the tree committed as a711a06. The model's figures at every corner, its curves against supply and its comparison with the 200-sample rows are in doc/datasheet.rst. At sf, 125 C, 1.5 V the model gives 7.88 for each lobe and 9.98 for the smaller lobe, against 7.31 and 8.12 per lobe and 9.78 for the smaller lobe from the 200 samples. The model's two lobes are equal because the cell is symmetric, while the samples split them by about 10 % because the same 200 seeds are drawn at every corner, and the standard error of a cell sigma near 8 from 200 samples is about 5 %. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault). signoff/sram16x16.toml ends SIGNOFF PASS with its 26 rows met and its three planted faults caught (pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward by bist_bench). Every figure of the macro's transistor benches in that run equals the one in the CI run of 3848bfb, which the earlier version of this table cited. The model's figures at every corner, its curves against supply and its comparison with the 200-sample rows are in doc/datasheet.rst. At sf, 125 C, 1.5 V the model gives 7.88 for each lobe and 9.98 for the smaller lobe, against 7.31 and 8.12 per lobe and 9.78 for the smaller lobe from the 200 samples. The model's two lobes are equal because the cell is symmetric, while the samples split them by about 10 % because the same 200 seeds are drawn at every corner, and the standard error of a cell sigma near 8 from 200 samples is about 5 %. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
 
 ## Run time
 
@@ -117,16 +117,16 @@ Seconds a run in that CI run, from each run's files, with eight runs on the eigh
 | read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | about 0.7 |
 | write_margin | 20 | about 0.7 |
 | sa_offset (14 short transients in one run) | 1,000 | 1.2 to 1.3 |
-| read_access (4 cycles, nominal and the 6 mismatch samples) | 10 + 6 | 66 to 120 (ff, -40 C, 1.95 V is the slowest) |
-| pattern (64 cycles) | 5 | 752 to 802 |
-| power (10 cycles) | 1 | 145 |
+| read_access (4 cycles, nominal and the 6 mismatch samples) | 10 + 6 | 64 to 125 (ff, -40 C, 1.95 V is the slowest) |
+| pattern (64 cycles) | 5 | 749 to 796 |
+| power (10 cycles) | 1 | 149 |
 | standby (3 idle cycles) | 1 | 42 |
-| model (fit, 30 check samples and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 105 to 118 (102 to 114 CPU s) |
+| model (fit, 30 check samples and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 107 to 132 (104 to 125 CPU s) |
 | bist_sim (both Icarus benches) | 1 | under 1 |
-| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 81 (97 CPU s) |
+| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 85 (106 CPU s) |
 | column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 15 |
 
-The whole CI run took 18 min 40 s of wall time on 8 cores (128 CPU minutes, with the apt and pip set-up and the unit tests), and the five pattern runs are the long pole. Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 6 times its slowest run there.
+The whole CI run took 20 min 33 s of wall time on 8 cores (141 CPU minutes, with the apt and pip set-up and the unit tests), and the five pattern runs are the long pole. The margin model, the self-test benches and the flow added about 2 minutes of wall time to the run of 3848bfb (18 min 40 s). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 6 times its slowest run there.
 
 ## Using it
 
