@@ -178,9 +178,10 @@ One circuit for both fixtures
 Vmin not bracketed
    With supplies down to 0.6 V the smaller-lobe form of the cell sigma was
    still 4.73 at sf, 125 C, and at tt the lobe form stayed above 4.5 down to
-   0.4 V, so the bench printed only bounds. The supplies now go down in 0.1 V
-   steps to 0.3 V, stopping once both forms are below 4.5, and every corner
-   is bracketed.
+   0.4 V, so the bench printed only bounds (``signoff sim
+   signoff/sram16x16.toml model``, at sf and then at all five corners). The
+   supplies now go down in 0.1 V steps to 0.3 V, stopping once both forms are
+   below 4.5, and every corner is bracketed in the sign-off runs since.
 
 Self-test controller
 --------------------

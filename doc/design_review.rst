@@ -199,6 +199,8 @@ what was done about it, and the test or run that covers it now.
        4.5 or more at sf, 125 C.
      - the model_lobe_sigma row and the planted fault pulldown_narrow
        (tests/faults/pulldown_narrow.patch), which brings that figure to 4.18
+       (``signoff sim signoff/sram16x16.toml model --corner sf`` on a patched
+       copy, model against the patched schematic cell)
    * - 23
      - With coupling faults injected only with a rising aggressor, elements 2
        and 4 of March C- catch them all, so a controller whose fifth element
