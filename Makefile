@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # pinned packages of the venv first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test unit signoff stimulus netlists layout layout-plot datasheet crossings sizing-study clean
+.PHONY: all typical test unit signoff stimulus netlists layout weak-cell layout-plot datasheet crossings sizing-study clean
 
 all: typical
 
@@ -27,7 +27,7 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # typical function and margins, then the table
-typical: stimulus layout
+typical: stimulus layout weak-cell
 	signoff sim signoff/sram16x16.toml $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical -j $(JOBS)
 	@cat build/typical/spec/table.md
 
@@ -36,7 +36,7 @@ test: stimulus netlists unit signoff
 unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus netlists layout
+signoff: stimulus netlists layout weak-cell
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -60,6 +60,13 @@ layout:
 	@grep "^column:" build/gds/magic.log || true
 	@test -s build/gds/column.gds || { echo "layout: layout/column.tcl wrote no build/gds/column.gds (see build/gds/magic.log)"; exit 1; }
 
+# The weak read cell's threshold deviations (gradient of the read current at ss,
+# 1.5 V, -40 C) as alter lines on the device names of the extracted column,
+# which only an extraction of the current layout gives: build/generated/weak_cell.spice.
+weak-cell: layout $(VENV_STAMP)
+	signoff extract signoff/sram16x16.toml column >build/gds/extract_column.log 2>&1 || { cat build/gds/extract_column.log; exit 1; }
+	$(PYTHON) -m sram.weak_cell --column build/extracted/column.spice
+
 # small PNG views of the column and the bitcell for the docs, with the kit's klayout Python
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
@@ -71,7 +78,7 @@ datasheet: layout-plot
 	$(PYTHON) -m sram.datasheet --run $(SIGNOFF_RUN) --out doc
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.rst
-crossings: stimulus layout
+crossings: stimulus layout weak-cell
 	$(PYTHON) -m sram.crossings --build $(CROSSINGS_BUILD) --out doc/crossings.rst --jobs $(JOBS)
 
 # iso-area bitcell study (about 5 CPU minutes); writes doc/study/

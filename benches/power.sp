@@ -1,7 +1,8 @@
-sram16x16 power: reads and writes alternating at 50 MHz
+sram16x16 power: reads and writes alternating at 50 MHz, in both modes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/rowdec.spice
 .include ../cells/column.spice
+.include ../cells/replica.spice
 .include ../cells/sram16x16.spice
 
 * KLU takes about half the CPU time of the default solver on the macro. With
@@ -20,15 +21,16 @@ vload vdd_load 0 {vdd}
 xmem a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ pch_b wl_en we sae vdd vdd_array 0 sram16x16
++ pch_b wl_en we sae self_timed vdd vdd_array 0 sram16x16
 
 * dout loads: a minimum inverter and 5 fF of wire each, on their own supply
 .include dout_loads.spice
 
-* Five pairs of a write and a read of the same word. Each write flips its word
-* and each read flips every dout. The first pair is warm-up and the window is
-* the next eight cycles, 50 to 210 ns. Stimulus, initial image and node names
-* come from python3 -m sram.stimulus.
+* Nine pairs of a write and a read of the same word. Each write flips its word
+* and each read flips every dout. The first pair is warm-up, the chain window
+* is the next eight cycles (50 to 210 ns) and the self-timed window the eight
+* after them (210 to 370 ns). Stimulus, initial image and node names come from
+* python3 -m sram.stimulus.
 .include generated/macro_nodes.spice
 .include generated/power_stimulus.spice
 .include generated/power_ic.spice
@@ -37,7 +39,7 @@ xmem a0 a1 a2 a3
 * the two supply currents, and the storage nodes for the mid-rail count
 save i(vvdd) i(vvdd_array)
 + $storage_nodes
-tran 10p 210n 0 100p
+tran 10p 370n 0 100p
 
 set wr_singlescale
 set wr_vecnames

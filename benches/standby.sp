@@ -2,6 +2,7 @@ sram16x16 standby: array current with the clock stopped, wordlines low and bitli
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/rowdec.spice
 .include ../cells/column.spice
+.include ../cells/replica.spice
 .include ../cells/sram16x16.spice
 
 * KLU takes about half the CPU time of the default solver on the macro. With
@@ -20,7 +21,7 @@ vload vdd_load 0 {vdd}
 xmem a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ pch_b wl_en we sae vdd vdd_array 0 sram16x16
++ pch_b wl_en we sae self_timed vdd vdd_array 0 sram16x16
 
 * dout loads: a minimum inverter and 5 fF of wire each, on their own supply
 .include dout_loads.spice

@@ -1,15 +1,23 @@
 * sram16x16 row decoder
-.subckt rowdec a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt rowdec a0 a1 a2 a3 wl_en close_b en_row wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * predecoders
 xpredec_low a0 a1 low0 low1 low2 low3 vdd vss predec
 xpredec_high a2 a3 high0 high1 high2 high3 vdd vss predec
 
-* wl_en buffer for 16 NAND3 inputs and the wire, 20 um of gate
-xenn1 en_mid wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wl_en buffer for 16 NAND3 inputs, the replica's wordline driver and the
+* wire, 21 um of gate
+* The first stage is a NAND2 of wl_en and close_b, so that a self-timed read
+* closes the wordlines without a stage added to the path of a write's closing
+* edge. The stack is twice as wide as the old inverter's NMOS, and the wl_en
+* pull-up and the second stage's NMOS are wider, so a write's wordline still
+* closes ahead of the write driver's release with the extra drains on en_mid.
+xenn1 en_mid wl_en en_stack vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.1856 pd=3.14 ps=1.57
+xenm1 en_stack close_b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.1856 as=0.3712 pd=1.57 ps=3.14
+xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.261 as=0.522 pd=2.09 ps=4.18
+xenq1 en_mid close_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenp2 en_row en_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Wire along the 16 rows, estimated, because the decoder is not drawn (the

@@ -1,14 +1,22 @@
 * sram16x16 sense amplifier with its sense-enable delay chain
-.subckt senseamp bl blb sae dout vdd vss
+.subckt senseamp bl blb sae sen_replica self_timed dout vdd vss
 
 * sense-enable delay chain, sae to sen
 * Most of the delay is the slow rise of chain2 through the long pull-up of
 * the second stage, because a long PMOS buys the most delay per femtofarad
 * switched. Every falling sae edge passes through short devices, so sen
 * drops quickly at the end of a read.
-* first stage: minimum input on the shared sae line
-xc1p chain1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc1n chain1 sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* mode select
+* In self-timed mode the first stage holds chain1 high, so the chain stays
+* idle and sen follows sen_replica alone.
+xstp self_timed_b self_timed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstn self_timed_b self_timed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* first stage: NAND2 of sae and self_timed_b, its NMOS stack as strong as
+* the minimum inverter it replaced
+xc1p chain1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xc1q chain1 self_timed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xc1n chain1 sae chain1_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+xc1m chain1_m self_timed_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 * delay stage: 0.42/1.5 pull-up charging the next gates
 xc2p chain2 chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc2n chain2 chain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -16,9 +24,18 @@ xc2n chain2 chain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * crowbar current while chain2 rises slowly
 xc3p chain3 chain2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc3n chain3 chain2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* sen driver: about 100 ps edges into the isolation, tail and gate inputs
-xc4p sen chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xc4n sen chain3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sen_replica gated by self_timed, low in chain mode
+xrsp replica_b sen_replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xrsq replica_b self_timed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xrsn replica_b sen_replica replica_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+xrsm replica_m self_timed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+* sen driver: NAND2 of chain3 and replica_b, so either mode raises sen
+* through a 0.84 pull-up, about 100 ps edges into the isolation, tail and
+* gate inputs; the stacked pull-down matches the old 0.42 inverter
+xc4p sen chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+xc4q sen replica_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+xc4n sen chain3 sen_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+xc4m sen_m replica_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 
 * bitline isolation: W = 1 keeps the latch nodes within a few tens of mV of
 * the bitlines while sen is low, with a small gate load on sen

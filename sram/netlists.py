@@ -24,7 +24,7 @@ def column_text():
     lines = [
         HEADER + "* sram16x16 column: one bit of every word",
         f".subckt column {_wordlines()}",
-        "+ pch_b we sae din dout vdd vdd_array vss",
+        "+ pch_b we sae sen_replica self_timed din dout vdd vdd_array vss",
         "",
         "* cells",
     ]
@@ -34,7 +34,7 @@ def column_text():
         "* periphery",
         "xpch bl blb pch_b vdd_array vdd vss precharge",
         "xwd bl blb din we vdd vss wdrv",
-        "xsa bl blb sae dout vdd vss senseamp",
+        "xsa bl blb sae sen_replica self_timed dout vdd vss senseamp",
     ]
     lines.append(".ends column")
     return "\n".join(lines) + "\n"
@@ -42,19 +42,23 @@ def column_text():
 
 def top_text():
     lines = [
-        HEADER + "* sram16x16 top: row decoder and 16 columns, column i holds bit i of every word",
+        HEADER + "* sram16x16 top: row decoder, replica column and 16 columns, column i holds bit i of every word",
         ".subckt sram16x16 a0 a1 a2 a3",
         f"+ {_bus('din')}",
         f"+ {_bus('dout')}",
-        "+ pch_b wl_en we sae vdd vdd_array vss",
+        "+ pch_b wl_en we sae self_timed vdd vdd_array vss",
         "",
         "* row decoder",
-        f"xdec a0 a1 a2 a3 wl_en {_wordlines()} vdd vss rowdec",
+        f"xdec a0 a1 a2 a3 wl_en close_b en_row {_wordlines()} vdd vss rowdec",
         "",
-        "* columns, column 0 next to the decoder and column 15 farthest from it",
+        "* replica column, between the decoder and column 0",
+        "xrep en_row pch_b sae self_timed sen_replica close_b vdd vdd_array vss replica",
+        "",
+        "* columns, column 0 next to the replica and column 15 farthest from it",
     ]
     for bit in range(BITS):
-        lines += [f"xcol{bit} {_wordlines()}", f"+ pch_b we sae din{bit} dout{bit} vdd vdd_array vss column"]
+        lines += [f"xcol{bit} {_wordlines()}",
+                  f"+ pch_b we sae sen_replica self_timed din{bit} dout{bit} vdd vdd_array vss column"]
     lines.append(".ends sram16x16")
     return "\n".join(lines) + "\n"
 

@@ -40,6 +40,7 @@ class Cycle:
     op: str  # read, write or idle
     address: int = 0
     data: int = 0
+    self_timed: int = 0  # read mode, set while the clock is low before the cycle
 
 
 @dataclass(frozen=True)
@@ -49,30 +50,44 @@ class Bench:
     dout: int  # word held by the output latches when the run starts
     cycles: tuple
     window: int  # first cycle of the measured window
+    self_timed_window: int = None  # first cycle of the self-timed window, where a bench has one
+
+
+# word whose cell in the last column is the weak read cell of read_access
+WEAK_WORD = 3
 
 
 def _read_access():
-    # Each word is written over its inverse, and the two reads flip every dout both ways.
+    # Each word is written over its inverse, and every read flips every dout. The
+    # chain reads come first, then the same reads self-timed and the weak cell's
+    # word, which is written in self-timed mode so that writes run in both modes.
     image = [0xAAAA] * WORDS
     image[10] = 0x5555
-    cycles = (Cycle("write", 5, 0x5555), Cycle("write", 10, 0xAAAA), Cycle("read", 5), Cycle("read", 10))
-    return Bench("read_access", tuple(image), 0xAAAA, cycles, window=2)
+    cycles = (Cycle("write", 5, 0x5555), Cycle("write", 10, 0xAAAA), Cycle("read", 5), Cycle("read", 10),
+              Cycle("write", WEAK_WORD, 0x5555, 1), Cycle("read", 5, 0, 1), Cycle("read", 10, 0, 1),
+              Cycle("read", WEAK_WORD, 0, 1))
+    return Bench("read_access", tuple(image), 0xAAAA, cycles, window=2, self_timed_window=4)
 
 
 def _pattern():
+    # Checkerboard written in chain mode and read in both modes, then the
+    # inverse written in self-timed mode and read in both.
     cycles = []
-    for background in (CHECKERBOARD, INVERSE):
-        cycles += [Cycle("write", address, background[address]) for address in range(WORDS)]
-        cycles += [Cycle("read", address) for address in range(WORDS)]
-    return Bench("pattern", INVERSE, 0x0000, tuple(cycles), window=0)
+    for background, first in ((CHECKERBOARD, 0), (INVERSE, 1)):
+        cycles += [Cycle("write", address, background[address], first) for address in range(WORDS)]
+        cycles += [Cycle("read", address, 0, first) for address in range(WORDS)]
+        cycles += [Cycle("read", address, 0, 1 - first) for address in range(WORDS)]
+    return Bench("pattern", INVERSE, 0x0000, tuple(cycles), window=0, self_timed_window=2 * WORDS)
 
 
 def _power():
-    # Every write flips its word and every read flips every dout.
+    # Every write flips its word and every read flips every dout. One pair of
+    # warm-up, four pairs in chain mode, then four self-timed.
     cycles = []
-    for address in range(5):
-        cycles += [Cycle("write", address, CHECKERBOARD[address] ^ MASK), Cycle("read", address)]
-    return Bench("power", CHECKERBOARD, 0x0000, tuple(cycles), window=2)
+    for address in range(9):
+        mode = 1 if address >= 5 else 0
+        cycles += [Cycle("write", address, CHECKERBOARD[address] ^ MASK, mode), Cycle("read", address, 0, mode)]
+    return Bench("power", CHECKERBOARD, 0x0000, tuple(cycles), window=2, self_timed_window=10)
 
 
 def _standby():
@@ -89,6 +104,19 @@ def rising_edge(cycle):
 
 def window_start(bench):
     return rising_edge(bench.window)
+
+
+def snapshot_cycles(bench):
+    """Cycles at whose rising edge the storage nodes are read: the window's start, and the self-timed window's."""
+    cycles = [bench.window]
+    if bench.self_timed_window is not None:
+        cycles.append(bench.self_timed_window)
+    return cycles
+
+
+def modes(bench):
+    """Read mode of every cycle, 0 for the chain and 1 for self-timed."""
+    return [cycle.self_timed for cycle in bench.cycles]
 
 
 def stop_time(bench):
@@ -132,19 +160,31 @@ def column_net(bit, net, netlist=NETLIST):
     return f"xmem.xcol{bit}.{net}"
 
 
+def replica_net(net, netlist=NETLIST):
+    """Hierarchical name of a net of the replica column (rwl, xsa.hold)."""
+    if netlist not in NETLISTS:
+        raise ValueError(f"unknown netlist {netlist!r}; known: {', '.join(NETLISTS)}")
+    if netlist == "extracted":
+        net = net.replace(".", "_")
+    return f"xmem.xrep.{net}"
+
+
 def probe_nodes(netlist=NETLIST):
-    """Variable name and node of each probe of the last column that the read bench saves."""
-    nets = {"bl": "bl", "blb": "blb", "sl": "xsa.sl", "slb": "xsa.slb", "sen": "xsa.sen"}
-    return {f"last_{name}_node": column_net(SENSED_COLUMN, net, netlist) for name, net in nets.items()}
+    """Variable name and node of each probe that the read bench saves: the last column's and the replica's."""
+    nets = {"bl": "bl", "blb": "blb", "sl": "xsa.sl", "slb": "xsa.slb", "sen": "xsa.sen", "we": "xwd.we_gate"}
+    probes = {f"last_{name}_node": column_net(SENSED_COLUMN, net, netlist) for name, net in nets.items()}
+    probes["replica_wl_node"] = replica_net("rwl", netlist)
+    return probes
 
 
 def storage_nodes(netlist=NETLIST):
-    """Every cell node and output latch node of the macro instance xmem."""
+    """Every cell node and output latch node of the macro instance xmem, with the replica's idle output latch."""
     nodes = []
     for bit in range(BITS):
         for word in range(WORDS):
             nodes += [column_net(bit, f"q{word}", netlist), column_net(bit, f"qb{word}", netlist)]
         nodes += [column_net(bit, "xsa.hold", netlist), column_net(bit, "xsa.holdb", netlist)]
+    nodes += [replica_net("xsa.hold", netlist), replica_net("xsa.holdb", netlist)]
     return nodes
 
 
@@ -159,6 +199,8 @@ def initial_levels(bench, netlist=NETLIST):
         value = (bench.dout >> bit) & 1
         levels[column_net(bit, "xsa.hold", netlist)] = value
         levels[column_net(bit, "xsa.holdb", netlist)] = 1 - value
+    levels[replica_net("xsa.hold", netlist)] = 0
+    levels[replica_net("xsa.holdb", netlist)] = 1
     return levels
 
 
@@ -182,8 +224,11 @@ def _events(bench, signal):
 
 
 def _bus_levels(bench, signal):
-    """Initial level and changes of an address or data input, which move 5 ns before their cycle."""
-    kind, bit = signal.rstrip("0123456789"), int(signal.lstrip("adin"))
+    """Initial level and changes of an address, data or mode input, which move 5 ns before their cycle."""
+    if signal == "self_timed":
+        kind, bit = signal, 0
+    else:
+        kind, bit = signal.rstrip("0123456789"), int(signal.lstrip("adin"))
     levels = []
     level = 0
     for cycle in bench.cycles:
@@ -191,6 +236,8 @@ def _bus_levels(bench, signal):
             level = (cycle.address >> bit) & 1
         elif kind == "din" and cycle.op == "write":
             level = (cycle.data >> bit) & 1
+        elif kind == "self_timed":
+            level = cycle.self_timed
         levels.append(level)
     if not levels:
         return 0, []
@@ -223,16 +270,17 @@ def _pwl(start, changes):
 
 def inputs():
     names = [f"a{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
-    return names + ["pch_b", "wl_en", "we", "sae"]
+    return names + ["self_timed", "pch_b", "wl_en", "we", "sae"]
 
 
 def stimulus_text(bench):
     lines = [HEADER, f"* {bench.name}: {len(bench.cycles)} cycles of {PERIOD_NS:g} ns after one precharge half-cycle"]
     for index, cycle in enumerate(bench.cycles):
         if cycle.op == "write":
-            lines.append(f"* cycle {index}: write word {cycle.address} = 0x{cycle.data:04X}")
+            text = f"* cycle {index}: write word {cycle.address} = 0x{cycle.data:04X}"
         else:
-            lines.append(f"* cycle {index}: {cycle.op}" + (f" word {cycle.address}" if cycle.op == "read" else ""))
+            text = f"* cycle {index}: {cycle.op}" + (f" word {cycle.address}" if cycle.op == "read" else "")
+        lines.append(text + (", self-timed" if cycle.self_timed else ""))
     lines.append("")
 
     lines.append("* clock, the reference every phase is timed from")
@@ -245,7 +293,7 @@ def stimulus_text(bench):
 
     lines.append("* macro inputs, each through its source resistance")
     for name in inputs():
-        if name.startswith(("a", "din")):
+        if name.startswith(("a", "din", "self_timed")):
             start, changes = _bus_levels(bench, name)
         else:
             start, changes = 0, _events(bench, name)
@@ -268,9 +316,10 @@ def ic_text(bench, netlist=NETLIST):
         pair = nodes[first:first + 2]
         lines.append(".ic " + " ".join(f"v({node})={'{vdd}' if levels[node] else '0'}" for node in pair))
     lines.append("")
-    lines.append("* window start for the storage snapshot, less 1 ps so that the clock's time point there is taken")
+    lines.append("* window starts for the storage snapshots, less 1 ps so that the clock's time point there is taken")
     lines.append(".control")
-    lines.append(f"set snapshot_from = {window_start(bench) - 0.001:g}n")
+    times = " ".join(f"{rising_edge(cycle) - 0.001:g}n" for cycle in snapshot_cycles(bench))
+    lines.append(f"set snapshot_times = ( {times} )")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -286,15 +335,18 @@ def nodes_text(netlist=NETLIST):
 def snapshot_text():
     lines = [
         HEADER,
-        "* Storage nodes at the window's first clock edge, which is a time point of the clock",
+        "* Storage nodes at each window's first clock edge, which is a time point of the clock",
         "* source. Include this after the deck's own .control block, so that it runs after the transient.",
         ".control",
-        "let start = floor(length(time) * mean(time lt $snapshot_from) + 0.5)",
-        "let snapshot = time[start]",
-        'echo "time $&snapshot" > storage.txt',
-        "foreach node $storage_nodes",
-        "  let volts = v($node)[start]",
-        '  echo "$node $&volts" >> storage.txt',
+        'echo "storage" > storage.txt',
+        "foreach at $snapshot_times",
+        "  let start = floor(length(time) * mean(time lt $at) + 0.5)",
+        "  let snapshot = time[start]",
+        '  echo "time $&snapshot" >> storage.txt',
+        "  foreach node $storage_nodes",
+        "    let volts = v($node)[start]",
+        '    echo "$node $&volts" >> storage.txt',
+        "  end",
         "end",
         ".endc",
     ]

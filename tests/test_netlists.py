@@ -30,9 +30,20 @@ def test_column_has_a_cell_on_each_wordline_with_its_own_nodes():
 
 def test_top_gives_each_column_its_own_data_bit():
     text = netlists.top_text()
-    columns = re.findall(r"^xcol(\d+) .*\n\+ pch_b we sae din(\d+) dout(\d+) vdd vdd_array vss column$", text, re.M)
+    columns = re.findall(r"^xcol(\d+) .*\n\+ pch_b we sae sen_replica self_timed din(\d+) dout(\d+) vdd vdd_array vss column$",
+                         text, re.M)
     assert [tuple(map(int, found)) for found in columns] == [(bit, bit, bit) for bit in range(16)]
     assert text.count(" rowdec\n") == 1
+    assert text.count(" replica\n") == 1
+
+
+def test_replica_closes_the_decoder_and_drives_every_column():
+    text = netlists.top_text()
+    decoder = [line for line in instances(text) if line[-1] == "rowdec"][0]
+    replica = [line for line in instances(text) if line[-1] == "replica"][0]
+    assert decoder[6:8] == ["close_b", "en_row"]
+    assert replica[1:-1] == ["en_row", "pch_b", "sae", "self_timed", "sen_replica", "close_b", "vdd", "vdd_array", "vss"]
+    assert text.count("sen_replica self_timed din") == 16
 
 
 def test_no_estimated_wire():

@@ -24,21 +24,25 @@ def test_committed_includes_are_up_to_date():
 
 def test_schematic_names():
     nodes = stimulus.storage_nodes("schematic")
-    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2)
-    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa.hold", "xmem.xcol3.xsa.holdb"} <= set(nodes)
+    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2) + 2
+    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa.hold", "xmem.xcol3.xsa.holdb",
+            "xmem.xrep.xsa.hold", "xmem.xrep.xsa.holdb"} <= set(nodes)
     assert stimulus.probe_nodes("schematic") == {
         "last_bl_node": "xmem.xcol15.bl", "last_blb_node": "xmem.xcol15.blb", "last_sl_node": "xmem.xcol15.xsa.sl",
-        "last_slb_node": "xmem.xcol15.xsa.slb", "last_sen_node": "xmem.xcol15.xsa.sen"}
+        "last_slb_node": "xmem.xcol15.xsa.slb", "last_sen_node": "xmem.xcol15.xsa.sen",
+        "last_we_node": "xmem.xcol15.xwd.we_gate", "replica_wl_node": "xmem.xrep.rwl"}
 
 
 def test_extracted_names_flatten_only_the_nets_inside_blocks():
     nodes = stimulus.storage_nodes("extracted")
-    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2)
-    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa_hold", "xmem.xcol3.xsa_holdb"} <= set(nodes)
+    assert len(nodes) == len(set(nodes)) == stimulus.BITS * (2 * stimulus.WORDS + 2) + 2
+    assert {"xmem.xcol0.q0", "xmem.xcol15.qb15", "xmem.xcol3.xsa_hold", "xmem.xcol3.xsa_holdb",
+            "xmem.xrep.xsa_hold", "xmem.xrep.xsa_holdb"} <= set(nodes)
     assert not [node for node in nodes if node.count(".") != 2]
     assert stimulus.probe_nodes("extracted") == {
         "last_bl_node": "xmem.xcol15.bl", "last_blb_node": "xmem.xcol15.blb", "last_sl_node": "xmem.xcol15.xsa_sl",
-        "last_slb_node": "xmem.xcol15.xsa_slb", "last_sen_node": "xmem.xcol15.xsa_sen"}
+        "last_slb_node": "xmem.xcol15.xsa_slb", "last_sen_node": "xmem.xcol15.xsa_sen",
+        "last_we_node": "xmem.xcol15.xwd_we_gate", "replica_wl_node": "xmem.xrep.rwl"}
 
 
 def test_levels_follow_the_image_under_both_names():
@@ -60,8 +64,41 @@ def test_unknown_netlist_is_refused():
 # generated text
 
 def test_snapshot_starts_1_ps_before_each_window():
-    for name, start in (("read_access", "49.999n"), ("pattern", "9.999n"), ("power", "49.999n"), ("standby", "29.999n")):
-        assert f"set snapshot_from = {start}\n" in stimulus.ic_text(stimulus.BENCHES[name])
+    for name, starts in (("read_access", "49.999n 89.999n"), ("pattern", "9.999n 649.999n"),
+                         ("power", "49.999n 209.999n"), ("standby", "29.999n")):
+        assert f"set snapshot_times = ( {starts} )\n" in stimulus.ic_text(stimulus.BENCHES[name])
+
+
+def test_self_timed_changes_only_while_the_clock_is_low():
+    for bench in stimulus.BENCHES.values():
+        start, changes = stimulus._bus_levels(bench, "self_timed")
+        assert start == bench.cycles[0].self_timed
+        for at, _ in changes:
+            into_cycle = (at - stimulus.FIRST_EDGE_NS) % stimulus.PERIOD_NS
+            assert stimulus.HALF_NS < into_cycle < stimulus.PERIOD_NS - stimulus.EDGE_NS
+
+
+def test_benches_run_both_modes():
+    for name in ("read_access", "pattern", "power"):
+        bench = stimulus.BENCHES[name]
+        reads = [cycle.self_timed for cycle in bench.cycles if cycle.op == "read"]
+        writes = [cycle.self_timed for cycle in bench.cycles if cycle.op == "write"]
+        assert set(reads) == {0, 1}, name
+        assert set(writes) == {0, 1}, name
+        assert bench.cycles[bench.self_timed_window].self_timed == 1
+        assert not [cycle for cycle in bench.cycles[bench.self_timed_window:] if not cycle.self_timed] or name == "pattern"
+
+
+def test_pattern_reads_every_word_in_each_mode_after_each_background():
+    bench = stimulus.BENCHES["pattern"]
+    assert len(bench.cycles) == 96
+    for first in (0, 48):
+        writes = bench.cycles[first:first + 16]
+        assert [cycle.op for cycle in writes] == ["write"] * 16
+        for block in (bench.cycles[first + 16:first + 32], bench.cycles[first + 32:first + 48]):
+            assert [cycle.address for cycle in block] == list(range(16))
+            assert {cycle.op for cycle in block} == {"read"}
+        assert bench.cycles[first + 16].self_timed != bench.cycles[first + 32].self_timed
 
 
 def test_generator_writes_extracted_names(tmp_path):
@@ -72,7 +109,7 @@ def test_generator_writes_extracted_names(tmp_path):
     nodes = (tmp_path / "macro_nodes.spice").read_text()
     assert "set last_sl_node = xmem.xcol15.xsa_sl\n" in nodes and "xmem.xcol7.xsa_holdb" in nodes
     image = (tmp_path / "pattern_ic.spice").read_text()
-    assert "v(xmem.xcol15.xsa_hold)=" in image
+    assert "v(xmem.xcol15.xsa_hold)=" in image and "v(xmem.xrep.xsa_hold)=" in image
     for path in tmp_path.iterdir():
         assert "xsa." not in path.read_text(), path.name
 
@@ -96,6 +133,7 @@ def test_macro_deck_holds_no_inner_column_name(name):
 def test_macro_deck_takes_the_snapshot_after_its_own_control_block(name):
     lines = [line.strip() for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()]
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    includes = [include for include in includes if include != "../build/generated/weak_cell.spice"]
     assert includes[-4:] == ["generated/macro_nodes.spice", f"generated/{name}_stimulus.spice",
                              f"generated/{name}_ic.spice", "generated/storage_snapshot.spice"]
     snapshot = lines.index(".include generated/storage_snapshot.spice")
