@@ -1,4 +1,4 @@
-"""Command bench bist_sim: the March C- controller's self-checking bench and reset test under Icarus."""
+"""Command bench bist_sim: the March C- controller's self-checking bench and its reset and start test under Icarus."""
 
 import argparse
 import os
@@ -10,10 +10,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# top module, sources from the project root, figure of its summary line
+# top module, sources from the project root, figures of its summary lines
 BENCHES = (
-    ("mbist_tb", ("rtl/mbist.sv", "tb/sram_array.sv", "tb/mbist_tb.sv"), "failures"),
-    ("mbist_reset_tb", ("rtl/mbist.sv", "tb/mbist_reset_tb.sv"), "unknown_outputs"),
+    ("mbist_tb", ("rtl/mbist.sv", "tb/sram_array.sv", "tb/mbist_tb.sv"), ("failures",)),
+    ("mbist_reset_tb", ("rtl/mbist.sv", "tb/sram_array.sv", "tb/mbist_reset_tb.sv"),
+     ("unknown_outputs", "control_failures")),
 )
 
 
@@ -41,7 +42,7 @@ def tool(name):
     return path
 
 
-def run_bench(folder, top, sources, figure):
+def run_bench(folder, top, sources, figures):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     missing = [source for source in sources if not (ROOT / source).is_file()]
     if missing:
@@ -65,7 +66,7 @@ def run_bench(folder, top, sources, figure):
     if done.returncode != 0:
         raise BenchError(f"vvp ended {top} with exit code {done.returncode}; see {log_path}")
     try:
-        return summary(log, figure)
+        return {figure: summary(log, figure) for figure in figures}
     except BenchError as error:
         raise BenchError(f"{top}: {error}; see {log_path}") from None
 
@@ -82,8 +83,8 @@ def main(argv=None):
     figures = {}
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        for top, sources, figure in BENCHES:
-            figures[figure] = run_bench(folder, top, sources, figure)
+        for top, sources, names in BENCHES:
+            figures.update(run_bench(folder, top, sources, names))
     except (OSError, BenchError) as error:
         print(f"error: bist_sim: {error}", file=sys.stderr)
         return 1

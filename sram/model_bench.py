@@ -1,6 +1,7 @@
 """Command bench model: fits the margin surfaces of the bitcell at this corner and checks them on the transistors."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -27,6 +28,10 @@ CHECK_SEED = 31
 SWEEP_STEP = 0.002
 WORDLINE_STEP = 0.002
 WORDLINE_OVERDRIVE = 0.6  # past VDD, so that a cell that needs more still gives a negative margin
+# The check samples sweep the wordline only this far either side of the
+# zero-deviation trip points (about five write sigmas). A sample that is not
+# held at the start or not flipped at the end is swept again in full.
+CHECK_WINDOW = 0.2
 INSTANCES = tuple(instance for instance, *_ in DEVICES)
 
 
@@ -78,10 +83,74 @@ def _deviations(tops, point, devices):
     return lines, undo
 
 
-def supply_decks(header, netlist, vdd, devices, read_points, write_points):
-    """The read deck, whose control block also loads and runs the write circuit; files named r<i> and w<i>.
+# Each write side is swept in a circuit of its own. With both cells in one
+# circuit, the step at which one cell flipped often failed to converge, and the
+# solver's restart knocked the other cell over early, by up to 70 mV at fs.
+# side, its cell, the node written low and the other one
+WRITE_SIDES = ((1, "x2 low high wl q2 qb2 vdd 0 bitcell", "q2", "qb2"),
+               (2, "x3 high low wl q3 qb3 vdd 0 bitcell", "qb3", "q3"))
 
-    Each fixture is its own circuit, so that a sweep solves only the cells it needs.
+
+def _write_circuit(vdd, header, netlist, side):
+    number, cell, falling, rising = side
+    return "\n".join([
+        f"margin model write side {number} at {vdd} V",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsup vdd 0 {vdd}",
+        "vwl wl 0 0",
+        "vlow low 0 0",
+        f"vhigh high 0 {vdd}",
+        cell,
+        f".nodeset v({falling})={vdd} v({rising})=0",
+        ".end",
+        "",
+    ])
+
+
+def _write_sweeps(side, top, devices, points, check_points):
+    """Control lines for one side: a full sweep at each point, then a windowed sweep at each check point."""
+    number, cell, falling, rising = side
+    instance, nodes = cell.split()[0], f"v({falling}) v({rising})"
+    found = [f"source write{number}.cir"]
+    windowed = False
+    for index, point in enumerate(points):
+        apply, undo = _deviations([instance], point, devices)
+        found += apply + [f"dc vwl 0 {top:.3f} {WORDLINE_STEP}", f"wrdata w{index}_{number}.txt {nodes}"] + undo
+        if len(check_points) and not windowed and not np.any(point):
+            windowed = True
+            found += [
+                f"let held = vecmax(v(wl) * (v({falling}) gt v({rising})))",
+                f"let wlstart = held - {CHECK_WINDOW}",
+                f"let wlstop = held + {CHECK_WINDOW}",
+                "if wlstart lt 0",
+                "  let wlstart = 0",
+                "end",
+                f"if wlstop gt {top:.3f}",
+                f"  let wlstop = {top:.3f}",
+                "end",
+                'set wlstart = "$&wlstart"',
+                'set wlstop = "$&wlstop"',
+            ]
+    for index, point in enumerate(check_points):
+        apply, undo = _deviations([instance], point, devices)
+        found += apply + [
+            f"dc vwl $wlstart $wlstop {WORDLINE_STEP}",
+            f"let final = length(v({falling})) - 1",
+            f"if v({falling})[0] le v({rising})[0] or v({falling})[final] gt v({rising})[final]",
+            f"  dc vwl 0 {top:.3f} {WORDLINE_STEP}",
+            "end",
+            f"wrdata c{index}_{number}.txt {nodes}",
+        ] + undo
+    return found
+
+
+def supply_decks(header, netlist, vdd, devices, read_points, write_points, check_points=()):
+    """The read deck, whose control block also loads and runs the write circuits, and those circuits by file name.
+
+    Each fixture is its own circuit, so that a sweep solves only the cell it
+    needs. The read sweeps write r<i>_a and r<i>_b, each write side w<i>_<side>
+    and its checks c<i>_<side>, in which the node written low comes first.
     """
     top = vdd + WORDLINE_OVERDRIVE
     read = [
@@ -108,30 +177,15 @@ def supply_decks(header, netlist, vdd, devices, read_points, write_points):
         read += ["alter rq = 1e-3", "alter rqb = 1e12", f"dc vs 0 {vdd} {SWEEP_STEP}", f"wrdata r{index}_a.txt v(q) v(qb)",
                  "alter rq = 1e12", "alter rqb = 1e-3", f"dc vs 0 {vdd} {SWEEP_STEP}", f"wrdata r{index}_b.txt v(q) v(qb)"]
         read += undo
-    write = [
-        f"margin model write points at {vdd} V",
-        f".include {header}",
-        f".include {netlist}",
-        f"vsup vdd 0 {vdd}",
-        "vwl wl 0 0",
-        "vlow low 0 0",
-        f"vhigh high 0 {vdd}",
-        "",
-        "* x2 writes 0 into q = 1, x3 writes 0 into qb = 1",
-        "x2 low high wl q2 qb2 vdd 0 bitcell",
-        "x3 high low wl q3 qb3 vdd 0 bitcell",
-        f".nodeset v(q2)={vdd} v(qb2)=0 v(q3)=0 v(qb3)={vdd}",
-        ".end",
-        "",
-    ]
+
+    if len(check_points) and all(np.any(point) for point in write_points):
+        raise model.ModelError("the write checks take their window from a write point without deviations")
+    circuits = {}
     if len(write_points):
-        read.append("source write.cir")
-    for index, point in enumerate(write_points):
-        apply, undo = _deviations(["x2", "x3"], point, devices)
-        read += apply
-        read += [f"dc vwl 0 {top:.3f} {WORDLINE_STEP}", f"wrdata w{index}.txt v(q2) v(qb2) v(q3) v(qb3)"]
-        read += undo
-    return "\n".join(read + [".endc", ".end", ""]), "\n".join(write)
+        for side in WRITE_SIDES:
+            circuits[f"write{side[0]}.cir"] = _write_circuit(vdd, header, netlist, side)
+            read += _write_sweeps(side, top, devices, write_points, check_points)
+    return "\n".join(read + [".endc", ".end", ""]), circuits
 
 
 def read_lobes(folder, count):
@@ -139,26 +193,53 @@ def read_lobes(folder, count):
             for i in range(count)]
 
 
+class Unwritten(model.ModelError):
+    """The cell never flips inside the wordline sweep."""
+
+
 def _first_fall(wordline, difference, path):
     below = np.nonzero(difference <= 0)[0]
     if len(below) == 0:
-        raise model.ModelError(f"{path}: the cell never flips inside the wordline sweep")
+        raise Unwritten(f"{path}: the cell never flips inside the wordline sweep")
     k = below[0]
     if k == 0:
         raise model.ModelError(f"{path}: the cell holds the wrong state before the wordline opens")
+    if np.any(difference[k:] > 0):
+        raise model.ModelError(f"{path}: the cell flips back after {wordline[k]:.3f} V, so a sweep point did not converge")
     share = difference[k - 1] / (difference[k - 1] - difference[k])
     return wordline[k - 1] + share * (wordline[k] - wordline[k - 1])
 
 
+def sweep_margin(path, vdd):
+    """VDD minus the wordline voltage at which the write flips the cell, from columns of the node written low and the other."""
+    wordline, falling, rising = snm.read_wrdata(path, (0, 1, 2)).T
+    if not np.all(np.isfinite([wordline, falling, rising])):
+        raise model.ModelError(f"{path}: a value is not finite")
+    return vdd - _first_fall(wordline, falling - rising, path)
+
+
 def write_margins(folder, vdd, count):
-    """(side 1, side 2) of VDD minus the wordline voltage at which each write flips the cell."""
-    found = []
-    for i in range(count):
-        path = folder / f"w{i}.txt"
-        table = snm.read_wrdata(path, (0, 1, 2, 3, 4))
-        wordline, q2, qb2, q3, qb3 = table.T
-        found.append((vdd - _first_fall(wordline, q2 - qb2, path), vdd - _first_fall(wordline, qb3 - q3, path)))
-    return found
+    """(side 1, side 2) at each point."""
+    return [tuple(sweep_margin(folder / f"w{i}_{side}.txt", vdd) for side, *_ in WRITE_SIDES) for i in range(count)]
+
+
+def write_error(folder, vdd, sides, points):
+    """Largest |surface - transistors| write margin in volts over the check points, each side against its own surface.
+
+    A check cell that never flips, even in the full sweep, has no margin to
+    compare, so its error is infinite and the row fails rather than the bench.
+    """
+    worst = 0.0
+    for index, point in enumerate(points):
+        for (side, *_), surface in zip(WRITE_SIDES, sides):
+            try:
+                margin = sweep_margin(folder / f"c{index}_{side}.txt", vdd)
+            except Unwritten as error:
+                print(f"model: {error}", file=sys.stderr)
+                worst = math.inf
+                continue
+            worst = max(worst, abs(float(surface(point)[0]) - margin))
+    return worst
 
 
 # figures of one supply
@@ -171,6 +252,7 @@ class Supply:
     residual_mv: float
     write: tuple | None = None  # side 1 and side 2 surfaces
     snm_error_mv: float | None = None
+    wm_error_mv: float | None = None
 
     @property
     def snm_mv(self):
@@ -182,7 +264,7 @@ class Supply:
                  "lobe_q1_mv": 1e3 * self.lobe_q1.b0, "sigma_smaller": model.smaller_lobe_sigma(self.lobe_q0, self.lobe_q1),
                  "sigma_lobe_q0": q0, "sigma_lobe_q1": q1, "sigma_lobe": min(q0, q1),
                  "fit_residual_mv": self.residual_mv, "snm_error_mv": self.snm_error_mv,
-                 "write_margin_mv": None, "write_sigma": None}
+                 "wm_error_mv": self.wm_error_mv, "write_margin_mv": None, "write_sigma": None}
         if self.write:
             found["write_margin_mv"] = 1e3 * min(side.b0 for side in self.write)
             found["write_sigma"] = min(side.cell_sigma() for side in self.write)
@@ -192,9 +274,11 @@ class Supply:
 def run_supply(folder, header, netlist, vdd, devices, with_write, check_points):
     design = model.central_composite()
     reads = np.vstack([design, check_points])
-    deck, write_circuit = supply_decks(header, netlist, vdd, devices, reads, design if with_write else [])
+    writes, write_checks = (design, check_points) if with_write else ([], [])
+    deck, circuits = supply_decks(header, netlist, vdd, devices, reads, writes, write_checks)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "write.cir").write_text(write_circuit)
+    for name, text in circuits.items():
+        (folder / name).write_text(text)
     spice.run(folder, "points", deck)
     lobes = read_lobes(folder, len(reads))
     fitted = lobes[:len(design)]
@@ -209,6 +293,8 @@ def run_supply(folder, header, netlist, vdd, devices, with_write, check_points):
     if with_write:
         sides = np.array(write_margins(folder, vdd, len(design)))
         supply.write = (model.fit(design, sides[:, 0])[0], model.fit(design, sides[:, 1])[0])
+        if len(check_points):
+            supply.wm_error_mv = 1e3 * write_error(folder, vdd, supply.write, check_points)
     return supply
 
 
@@ -271,8 +357,9 @@ def main():
               "cpu_seconds": children.ru_utime + children.ru_stime}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    in_range = [row["snm_error_mv"] for row in figures if row["vdd"] >= min(SUPPLIES)]
-    print(f"snm_error_mv = {max(in_range):.3f}")
+    in_range = [row for row in figures if row["vdd"] >= min(SUPPLIES)]
+    print(f"snm_error_mv = {max(row['snm_error_mv'] for row in in_range):.3f}")
+    print(f"wm_error_mv = {max(row['wm_error_mv'] for row in in_range):.3f}")
     below = [row["snm_error_mv"] for row in figures if row["vdd"] < min(SUPPLIES)]
     if below:
         print(f"snm_error_below_range_mv = {max(below):.3f}")

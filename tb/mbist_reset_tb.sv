@@ -1,14 +1,20 @@
 `timescale 1ns/1ps
 
-// Outputs of mbist after reset, with dout unknown throughout
+// Reset and start control of mbist, with dout unknown until the array is connected
 
 module mbist_reset_tb;
+
+    localparam int BUSY_CYCLES = 320;
+    localparam int DONE_EDGE = 321;
+    localparam int EDGE_LIMIT = 400;
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b0;
     logic        rst_n = 1'b1;
     logic        start = 1'b0;
-    logic [15:0] sram_dout = 16'hxxxx;
+    logic        connected = 1'b0;
+    logic [15:0] array_dout;
+    logic [15:0] sram_dout;
     logic [3:0]  sram_a;
     logic [15:0] sram_din;
     logic        sram_we;
@@ -26,6 +32,10 @@ module mbist_reset_tb;
         .clk, .rst_n, .start, .sram_a, .sram_din, .sram_we, .sram_dout,
         .busy, .done, .fail, .fail_addr, .fail_bits, .fail_element, .fail_background
     );
+
+    sram_array array (.clk, .a(sram_a), .din(sram_din), .we(sram_we), .dout(array_dout));
+
+    assign sram_dout = connected ? array_dout : 16'hxxxx;
 
     // one flag per output bit, set at the first check that finds it unknown
     logic [47:0] unknown = '0;
@@ -52,6 +62,79 @@ module mbist_reset_tb;
         look(moment, "fail_background", 47, 1, fail_background);
     endtask
 
+    // control checks that went wrong
+    int misses = 0;
+
+    task automatic miss(input string text);
+        misses++;
+        $display("miss: %s", text);
+    endtask
+
+    // reset sets every output to 0, which leaves the macro reading word 0
+    task automatic expect_reset(input string moment);
+        if ({sram_a, sram_din, sram_we} !== '0)
+            miss($sformatf("sram_a %h, sram_din %h, sram_we %b %s", sram_a, sram_din, sram_we, moment));
+        if ({busy, done, fail} !== '0)
+            miss($sformatf("busy %b, done %b, fail %b %s", busy, done, fail, moment));
+        if ({fail_addr, fail_bits, fail_element, fail_background} !== '0)
+            miss($sformatf("fail_addr %h, fail_bits %h, fail_element %0d, fail_background %b %s",
+                           fail_addr, fail_bits, fail_element, fail_background, moment));
+    endtask
+
+    // operations of the run, taken at the rising edges while busy
+    int          operations = 0;
+    logic [20:0] first_operations [16];
+
+    always @(posedge clk)
+        if (busy === 1'b1) begin
+            if (operations < 16)
+                first_operations[operations] = {sram_we, sram_a, sram_din};
+            operations++;
+        end
+
+    // One run against the array, looked at 1 ns after each falling edge.
+    // Edge 0 takes the start pulse, and each edge set in extra takes
+    // another one. Whatever the extra pulses, busy must be high for exactly
+    // 320 edges, done must rise at edge 321 with no failure, and the run
+    // must begin with element 1 writing 0x0000 upward from address 0.
+    task automatic timed_run(input string name, input logic [EDGE_LIMIT:0] extra);
+        int busy_fall;
+        int done_rise;
+        busy_fall = -1;
+        done_rise = -1;
+        @(negedge clk);
+        #1 start = 1'b1;
+        operations = 0;
+        for (int index = 0; index <= EDGE_LIMIT && done_rise < 0; index++) begin
+            @(negedge clk);
+            #1 start = index < EDGE_LIMIT && extra[index + 1];
+            if (busy !== 1'b1 && busy_fall < 0)
+                busy_fall = index;
+            if (done === 1'b1)
+                done_rise = index;
+            else if (done !== 1'b0)
+                miss($sformatf("%s: done is %b at edge %0d", name, done, index));
+        end
+        start = 1'b0;
+
+        if (busy_fall != BUSY_CYCLES)
+            miss($sformatf("%s: busy fell at edge %0d, expected %0d", name, busy_fall, BUSY_CYCLES));
+        if (done_rise != DONE_EDGE)
+            miss($sformatf("%s: done rose at edge %0d, expected %0d", name, done_rise, DONE_EDGE));
+        if (operations != BUSY_CYCLES)
+            miss($sformatf("%s: %0d operations instead of %0d", name, operations, BUSY_CYCLES));
+        if ({fail, fail_addr, fail_bits, fail_element, fail_background} !== '0)
+            miss($sformatf("%s: fail %b, address %h, bits %h, element %0d, background %b when done rose",
+                           name, fail, fail_addr, fail_bits, fail_element, fail_background));
+        for (int index = 0; index < 16 && index < operations; index++)
+            if (first_operations[index] !== {1'b1, 4'(index), 16'h0000})
+                miss($sformatf("%s: operation %0d is we %b a %h din %h, element 1 has we 1 a %h din 0000",
+                               name, index, first_operations[index][20], first_operations[index][19:16],
+                               first_operations[index][15:0], 4'(index)));
+    endtask
+
+    logic [EDGE_LIMIT:0] extra_starts;
+
     initial begin
         // asynchronous reset alone
         #5 rst_n = 1'b0;
@@ -69,7 +152,42 @@ module mbist_reset_tb;
         repeat (4) @(negedge clk);
         #1 check("4 cycles after reset was released with start low");
 
+        // Reset in the checkerboard pass of a run, while fail is unknown from
+        // the unknown dout. It is asserted just after a falling edge, so the
+        // macro's inputs settle long before the next rising edge.
+        start = 1'b1;
+        @(negedge clk);
+        #1 start = 1'b0;
+        repeat (200) @(negedge clk);
+        #1 if (busy !== 1'b1)
+            miss($sformatf("busy is %b 200 cycles into the run that is to be reset", busy));
+        rst_n = 1'b0;
+        #1 check("1 ns after reset was asserted in a run");
+        expect_reset("1 ns after reset was asserted in a run");
+        repeat (2) @(negedge clk);
+        #1 check("after 2 clock cycles in that reset");
+        expect_reset("after 2 clock cycles in that reset");
+        #4 rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        #1 check("2 cycles after that reset was released");
+        expect_reset("2 cycles after that reset was released");
+
+        // fresh run after that reset
+        connected = 1'b1;
+        timed_run("run after a reset in a run", '0);
+
+        // Start taken again at the second edge of the run, in its middle, and
+        // at edge 320 where busy falls. None of them may restart the run.
+        extra_starts = '0;
+        extra_starts[1] = 1'b1;
+        extra_starts[100] = 1'b1;
+        extra_starts[BUSY_CYCLES] = 1'b1;
+        timed_run("run with start pulses while busy", extra_starts);
+
+        if (array.violations != 0)
+            miss($sformatf("%0d input violations at the array (listed above)", array.violations));
         $display("unknown_outputs = %0d", $countones(unknown));
+        $display("control_failures = %0d", misses);
         $finish;
     end
 

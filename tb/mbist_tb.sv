@@ -6,7 +6,7 @@ module mbist_tb;
 
     localparam int RUN_CYCLES = 320;
     localparam int RUN_LIMIT = 2 * RUN_CYCLES;
-    localparam int RUNS = 15;
+    localparam int RUNS = 16;
     localparam int TOTAL_LIMIT = RUNS * (RUN_LIMIT + 20);
 
     localparam int STUCK_AT = 1;
@@ -81,8 +81,17 @@ module mbist_tb;
                 end
     endtask
 
+    // results as they stand when done rises
+    logic        result_fail;
+    logic [3:0]  result_addr;
+    logic [15:0] result_bits;
+    logic [2:0]  result_element;
+    logic        result_background;
+
     // One run from reset with the array all zero. The start pulse is driven
-    // between rising edges and sampled at the falling edge in between.
+    // between rising edges and sampled at the falling edge in between. The
+    // outputs are looked at 1 ns after each falling edge, so the results are
+    // taken at the very edge where done rises and must already be complete.
     task automatic run(input string name, output bit finished);
         int cycles;
         @(negedge clk);
@@ -98,9 +107,11 @@ module mbist_tb;
         cycles = 0;
         while (done !== 1'b1 && cycles < RUN_LIMIT) begin
             @(negedge clk);
-            cycles++;
+            #1 cycles++;
         end
         finished = done === 1'b1;
+        {result_fail, result_addr, result_bits, result_element, result_background}
+            = {fail, fail_addr, fail_bits, fail_element, fail_background};
         if (!finished) begin
             report($sformatf("%s: no done within %0d cycles", name, RUN_LIMIT));
         end else begin
@@ -114,6 +125,11 @@ module mbist_tb;
             #1;
             if (done !== 1'b1 || busy !== 1'b0)
                 report($sformatf("%s: done %b and busy %b three cycles after the run", name, done, busy));
+            if ({fail, fail_addr, fail_bits, fail_element, fail_background}
+                    !== {result_fail, result_addr, result_bits, result_element, result_background})
+                report($sformatf("%s: results changed after done, fail %b to %b, address %h to %h, bits %h to %h, element %0d to %0d, background %b to %b",
+                                 name, result_fail, fail, result_addr, fail_addr, result_bits, fail_bits,
+                                 result_element, fail_element, result_background, fail_background));
         end
     endtask
 
@@ -122,10 +138,10 @@ module mbist_tb;
         array.clear_fault();
         run("clean run", finished);
         if (finished) begin
-            if (fail !== 1'b0 || fail_addr !== 4'd0 || fail_bits !== 16'h0000 || fail_element !== 3'd0
-                || fail_background !== 1'b0)
+            if (result_fail !== 1'b0 || result_addr !== 4'd0 || result_bits !== 16'h0000
+                || result_element !== 3'd0 || result_background !== 1'b0)
                 report($sformatf("clean run: fail %b, address %h, bits %h, element %0d, background %b",
-                                 fail, fail_addr, fail_bits, fail_element, fail_background));
+                                 result_fail, result_addr, result_bits, result_element, result_background));
             for (int index = 0; index < RUN_CYCLES && index < operations; index++)
                 if (seen[index] !== march[index])
                     report($sformatf("clean run: operation %0d is we %b a %h din %h, March C- has we %b a %h din %h",
@@ -134,23 +150,24 @@ module mbist_tb;
         end
     endtask
 
-    // Run with the fault set up, then compare with the element, address and bit
-    // map that March C- predicts for the first failing read.
-    task automatic expect_first(input string name, input int element, input logic [3:0] address,
-                                input logic [15:0] bits, input string reason);
+    // Run with the fault set up, then compare with the element, background,
+    // address and bit map that March C- predicts for the first failing read.
+    task automatic expect_first(input string name, input int element, input logic background,
+                                input logic [3:0] address, input logic [15:0] bits, input string reason);
         bit finished;
         run(name, finished);
-        if (finished && fail === 1'b0) begin
-            report($sformatf("%s: not detected (expected in element %0d, %s)", name, element, reason));
-        end else if (finished && fail !== 1'b1) begin
-            report($sformatf("%s: fail is %b", name, fail));
+        if (finished && result_fail === 1'b0) begin
+            report($sformatf("%s: not detected when done rose (expected in element %0d background %b, %s)",
+                             name, element, background, reason));
+        end else if (finished && result_fail !== 1'b1) begin
+            report($sformatf("%s: fail is %b when done rose", name, result_fail));
         end else if (finished) begin
-            if (fail_element !== 3'(element) || fail_background !== 1'b0)
-                report($sformatf("%s: first seen in element %0d background %b, expected element %0d background 0 (%s)",
-                                 name, fail_element, fail_background, element, reason));
-            if (fail_addr !== address || fail_bits !== bits)
+            if (result_element !== 3'(element) || result_background !== background)
+                report($sformatf("%s: first seen in element %0d background %b, expected element %0d background %b (%s)",
+                                 name, result_element, result_background, element, background, reason));
+            if (result_addr !== address || result_bits !== bits)
                 report($sformatf("%s: first failing read at %h with bits %h, expected %h with bits %h",
-                                 name, fail_addr, fail_bits, address, bits));
+                                 name, result_addr, result_bits, address, bits));
         end
     endtask
 
@@ -166,7 +183,7 @@ module mbist_tb;
             ALIAS: array.inject_alias(victim, aggressor);
             NO_WORD: array.inject_no_word(victim);
         endcase
-        expect_first(name, element, address, bits, reason);
+        expect_first(name, element, 1'b0, address, bits, reason);
     endtask
 
     // watchdog
@@ -218,6 +235,20 @@ module mbist_tb;
                   "w1 at address 6 in element 2 is read back by r0 at address 13");
         fault_run("address 7 on no word",   NO_WORD,    4'd0, 0,    0,   4'd7, 0,   0,     2,      4'd7,   16'hFFFF,
                   "r0 of element 2 reads the floating word");
+
+        // A fault that only the run's last read sees, so that the results are
+        // known to be complete when done rises. Stuck-at and transition faults,
+        // and coupling faults between two words, are all found in the solid
+        // pass, and a coupling fault inside word 15 shows by element 4 of the
+        // checkerboard pass, so we use a retention fault. Word 15 is the first
+        // word element 5 writes and the last word element 6 reads, so it waits
+        // 46 cycles from that write to its read, against 31 at most between its
+        // other writes and reads. A 1 in bit 1 that leaks away after 40 cycles
+        // is lost only there, and only in the checkerboard pass, where element
+        // 5 writes 0xAAAA to word 15 rather than 0x0000.
+        array.inject_retention(4'd15, 1, 1'b1, 800.0);
+        expect_first("retention of a 1 in word 15", 6, 1'b1, 4'd15, 16'h0002,
+                     "the 1 written by w0 of element 5 leaks away before r0 of element 6");
 
         if (array.violations != 0)
             $display("failure: %0d input violations at the array (listed above)", array.violations);

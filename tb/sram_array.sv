@@ -19,8 +19,10 @@ module sram_array #(
     localparam int COUPLING = 3;
     localparam int ALIAS = 4;
     localparam int NO_WORD = 5;
+    localparam int RETENTION = 6;
 
     logic [15:0] memory [16];
+    realtime     written [16];
     int violations = 0;
     realtime last_change = 0;
 
@@ -33,6 +35,7 @@ module sram_array #(
     logic [3:0]  aggressor_address;
     int          aggressor_bit;
     logic [3:0]  alias_address;
+    realtime     hold_time;
 
     // With no wordline up, the sense amplifiers resolve on their offsets. The
     // model reads this word there.
@@ -40,8 +43,10 @@ module sram_array #(
 
     // bench controls
     task automatic fill(input logic [15:0] word);
-        for (int row = 0; row < 16; row++)
+        for (int row = 0; row < 16; row++) begin
             memory[row] = word;
+            written[row] = $realtime;
+        end
     endtask
 
     task automatic clear_fault();
@@ -87,6 +92,16 @@ module sram_array #(
         victim_address = address;
     endtask
 
+    // data retention: the cell loses a stored victim_value once hold has passed since its last write
+    task automatic inject_retention(input logic [3:0] address, input int bit_index, input logic value,
+                                    input realtime hold);
+        fault = RETENTION;
+        victim_address = address;
+        victim_bit = bit_index;
+        victim_value = value;
+        hold_time = hold;
+    endtask
+
     // decoder, -1 for no word
     function automatic int row_of(input logic [3:0] address);
         if (fault == NO_WORD && address == victim_address)
@@ -105,6 +120,9 @@ module sram_array #(
         word = memory[row];
         if (fault == STUCK_AT && row == victim_address)
             word[victim_bit] = victim_value;
+        if (fault == RETENTION && row == victim_address && word[victim_bit] === victim_value
+                && $realtime - written[row] > hold_time)
+            word[victim_bit] = !victim_value;
         return word;
     endfunction
 
@@ -122,6 +140,7 @@ module sram_array #(
                     && new_word[victim_bit] === edge_up)
                 new_word[victim_bit] = old_word[victim_bit];
             memory[row] = new_word;
+            written[row] = $realtime;
             if (fault == COUPLING && row == aggressor_address && old_word[aggressor_bit] !== edge_up
                     && new_word[aggressor_bit] === edge_up)
                 memory[victim_address][victim_bit] = victim_value;

@@ -18,25 +18,34 @@ tb/mbist_tb.sv:225: $finish called at 98401000 (1ps)
 """
 
 RESET_LOG = """unknown: fail_bits[3] is x after reset with the clock stopped
+miss: run with start pulses while busy: done rose at edge 420, expected 321
+miss: run with start pulses while busy: 400 operations instead of 320
 unknown_outputs = 1
-tb/mbist_reset_tb.sv:73: $finish called at 141000 (1ps)
+control_failures = 2
+tb/mbist_reset_tb.sv:190: $finish called at 17161000 (1ps)
 """
 
 
 def test_summary_of_good_logs():
     assert bist_sim.summary(BENCH_LOG, "failures") == 2
     assert bist_sim.summary(RESET_LOG, "unknown_outputs") == 1
+    assert bist_sim.summary(RESET_LOG, "control_failures") == 2
     assert bist_sim.summary("failures = 0\n", "failures") == 0
 
 
 def test_failure_lines_are_not_the_summary():
     with pytest.raises(bist_sim.BenchError, match="no summary line"):
         bist_sim.summary("failure: clean run: no done within 640 cycles\n", "failures")
+    with pytest.raises(bist_sim.BenchError, match="no summary line"):
+        bist_sim.summary("miss: run after a reset in a run: done rose at edge 320, expected 321\n",
+                         "control_failures")
 
 
 def test_missing_summary_fails():
     with pytest.raises(bist_sim.BenchError, match="no summary line"):
         bist_sim.summary(BENCH_LOG.replace("failures = 2\n", ""), "failures")
+    with pytest.raises(bist_sim.BenchError, match="no summary line"):
+        bist_sim.summary(RESET_LOG.replace("control_failures = 2\n", ""), "control_failures")
 
 
 @pytest.mark.parametrize("line", ["failures = ", "failures = x", "failures = -1", "failures = 2.5",
@@ -44,6 +53,14 @@ def test_missing_summary_fails():
 def test_garbled_summary_fails(line):
     with pytest.raises(bist_sim.BenchError, match="not understood"):
         bist_sim.summary(f"{line}\n", "failures")
+
+
+@pytest.mark.parametrize("line", ["control_failures = ", "control_failures = x", "control_failures = -2",
+                                  "control_failures=0", "control_failures = 0 misses"])
+def test_garbled_control_summary_fails(line):
+    log = RESET_LOG.replace("control_failures = 2", line)
+    with pytest.raises(bist_sim.BenchError, match="not understood"):
+        bist_sim.summary(log, "control_failures")
 
 
 def test_two_summaries_fail():
@@ -98,10 +115,20 @@ def test_bench_without_summary_fails(tmp_path, monkeypatch, capsys):
     assert captured.out == ""
 
 
+def test_reset_bench_without_control_summary_fails(tmp_path, monkeypatch, capsys):
+    root = project_copy(tmp_path, monkeypatch)
+    (root / "tb" / "mbist_reset_tb.sv").write_text(
+        'module mbist_reset_tb;\ninitial begin\n$display("unknown_outputs = 0");\n$finish;\nend\nendmodule\n')
+    assert bist_sim.main(["--out", str(tmp_path / "out")]) == 1
+    captured = capsys.readouterr()
+    assert "mbist_reset_tb: no summary line 'control_failures = N'" in captured.err
+    assert captured.out == ""
+
+
 def test_both_benches_pass(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sram.bist_sim", "--out", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0", "control_failures = 0"]
     assert (tmp_path / "mbist_tb.log").is_file()
     assert (tmp_path / "mbist_reset_tb.log").is_file()
