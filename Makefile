@@ -51,7 +51,8 @@ stimulus: $(VENV_STAMP)
 netlists: $(VENV_STAMP)
 	$(PYTHON) -m sram.netlists
 
-# The drawn column and each of its blocks, into build/gds. Magic ends a script
+# The drawn column and each of its blocks, and the replica column with its
+# wordline driver, into build/gds. Magic ends a script
 # that fails with status 0, so the GDS must be there afterwards.
 layout:
 	rm -f build/gds/*.gds
@@ -59,6 +60,10 @@ layout:
 	$(MAGIC) layout/column.tcl </dev/null >build/gds/magic.log 2>&1
 	@grep "^column:" build/gds/magic.log || true
 	@test -s build/gds/column.gds || { echo "layout: layout/column.tcl wrote no build/gds/column.gds (see build/gds/magic.log)"; exit 1; }
+	$(MAGIC) layout/replica.tcl </dev/null >build/gds/replica.log 2>&1
+	@grep "^replica:" build/gds/replica.log || true
+	@test -s build/gds/replica.gds || { echo "layout: layout/replica.tcl wrote no build/gds/replica.gds (see build/gds/replica.log)"; exit 1; }
+	@test -s build/gds/wldrv.gds || { echo "layout: layout/replica.tcl wrote no build/gds/wldrv.gds (see build/gds/replica.log)"; exit 1; }
 
 # The weak read cell's threshold deviations (gradient of the read current at ss,
 # 1.5 V, -40 C) as alter lines on the device names of the extracted column,

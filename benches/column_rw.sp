@@ -15,9 +15,9 @@ vvdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * decoder and the column under test
-xdec a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+xdec a0 a1 a2 a3 wl_en vdd en_row wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pch_b we sae din dout vdd vdd 0 column
++ pch_b we sae 0 0 din dout vdd vdd 0 column
 
 * The other fifteen columns on every wordline. The values are set in .control
 * from the wordline capacitance of the reference column below.
@@ -41,7 +41,7 @@ cother15 wl15 0 1f
 * reference column, idle and precharged, wl0 held at half swing through 1 GOhm
 * for a small-signal reading of its load
 xref ref_wl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 ref_dout vdd vdd 0 column
++ 0 0 0 0 0 0 ref_dout vdd vdd 0 column
 rref ref_wl ref_bias 1g
 vref ref_bias 0 {vdd/2}
 iref 0 ref_wl dc 0 ac 1

@@ -150,12 +150,10 @@ Extracted sense path slower than the schematic
    sense amplifier is 21.65 um tall inside the 4.80 um pitch, and sen carries
    6.5 fF of wire, chain2 2.5 fF and chain3 2.3 fF. On the block alone, sae to
    sen went from 1.85 to 3.26 ns at ss, -40 C. In the macro
-   (``signoff sim signoff/sram16x16.toml read_access --corner ss --samples 0
-   --out build/work/lead/ra_ss -j 2``, 2026-12-25) read access at ss, -40 C
-   went from 2.80 to 4.91 ns against the 6 ns row, and wordline to sen from
+   (``signoff sim signoff/sram16x16.toml read_access --corner ss --samples 0``,
+   2026-12-25) read access at ss, -40 C went from 2.80 to 4.91 ns against the 6 ns row, and wordline to sen from
    1.15 to 2.61 ns, which only widens the latch split (565 mV). Power at tt
-   (``signoff sim signoff/sram16x16.toml power --corner tt --out
-   build/work/lead/pw_tt -j 1``) went from 0.248 to 0.278 mW against the
+   (``signoff sim signoff/sram16x16.toml power --corner tt``) went from 0.248 to 0.278 mW against the
    0.3 mW row: vdd rose from 0.139 to 0.188 mW with the chain's wire, and
    vdd_array fell from 0.109 to 0.091 mW, because the drawn bitline is about
    25 fF rather than the 40 fF estimate.
@@ -237,10 +235,10 @@ sign-off corners.
 
 The figures below come from the macro with the drawn column, extracted, in all
 16 places (``signoff sim signoff/sram16x16.toml read_access --corner
-tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 --out build/work/lead/tracking -j
+tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 --out build/runs/tracking_extracted -j
 4``, 2026-12-25), at each corner's own supply. Beside each figure, in
 parentheses, is the same run on the schematic column with its estimated wire
-loads (the same command with ``--out build/work/helper_c/tracking``, before the
+loads (the same command with ``--out build/runs/tracking_schematic``, before the
 column was drawn).
 
 .. list-table::

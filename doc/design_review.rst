@@ -5,7 +5,9 @@ Cases 1 to 11 come from the review of the plan, each worked through by hand or
 by a short run before any design work, and cases 12 and 13 from a second
 reading of it. Cases 14 to 21 come from the review before the drawn column and
 from the corner and layout step itself, and cases 22 to 24 from the same
-review's reading of the margin model and the self-test. The table keeps what each case showed,
+review's reading of the margin model and the self-test. Cases 25 to 30 come
+from the review before the self-timed read mode and the whole drawn macro, and
+cases 31 and 32 from the reading of the last landing. The table keeps what each case showed,
 what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -219,3 +221,84 @@ what was done about it, and the test or run that covers it now.
      - snm_error_mv covers the fitted supplies from 1.2 to 1.95 V, and the
        supplies below are reported apart as snm_error_below_range_mv.
      - the model_snm row (sram/model_bench.py)
+   * - 25
+     - Both modes on every macro bench, the weak cell and the new layouts
+       brought CI to about 290 CPU minutes, past the 120 minutes that two cores
+       allow.
+     - serious
+     - Both modes share each macro bench (a 96-cycle pattern, eight-cycle
+       read_access with the weak cell as a further word, 18-cycle power), the
+       read_access rows at ss are worded as the locked row so that their runs
+       are shared, and the self-timed mismatch samples share the runs of the
+       chain's.
+     - the run-time table in the README, with the CPU minutes of every
+       clean-clone CI run
+   * - 26
+     - A top netlist that leaves every column's self_timed low keeps the
+       sense amplifiers on their chains. The replica still closes the
+       wordline, so access, split, pattern and power all pass.
+     - serious
+     - The last column's sen must follow sen_replica within 0.35 ns at every
+       corner and both ends, which the chain (0.75 ns or more after the
+       wordline on the drawn column) cannot meet.
+     - sense_enable_lag and sense_enable_lag_ss, and the planted fault
+       self_timed_tied_low (tests/faults/self_timed_tied_low.patch, through
+       sram/netlists.py and cells/sram16x16.spice), caught by the one-corner
+       copy sense_enable_lag_fault at ss, 1.5 V, -40 C
+   * - 27
+     - A Verilog view of the macro in place of the self-test bench's
+       behavioural array would drop its fault hooks.
+     - serious
+     - The self-test bench keeps its array and hooks, and a second bench
+       drives the view.
+     - open: the Verilog view comes with the whole drawn macro, and
+       signoff/pending lists it (macro-views)
+   * - 28
+     - A replica wordline driver fed straight from wl_en skips the decoder's
+       wl_en buffer and leads the real wordline by about 0.2 ns.
+     - moderate
+     - rowdec brings en_row out, the replica's wordline driver is a copy of
+       the decoder's on en_row, and rwl carries PMOS gate loads sized for a
+       full wordline.
+     - replica_wordline_lag and replica_wordline_lag_ss on read_access, every
+       corner and both ends
+   * - 29
+     - A wl_en gate ahead of rowdec adds a stage to every write's closing
+       edge, with no row on the wordline's margin over the write driver's
+       release.
+     - moderate
+     - The gate is the NAND2 that replaces rowdec's first wl_en inverter, and
+       its wl_en pull-up and the second stage's NMOS were widened to win back
+       the drains it adds.
+     - write_close_margin and write_close_margin_ss (the local we at 90 % at
+       least 0.08 ns after the wordline at 10 %, last column, writes in both
+       modes). They run on read_access, which reaches both temperature ends,
+       rather than on the pattern bench, which runs at each corner's own
+       temperature only.
+   * - 30
+     - A 2.5 ns self-timed access at ss, -40 C leaves about 0.2 ns from
+       wordline to sen, which is too little for a 4.5-sigma weak cell.
+     - moderate
+     - read_access prints sen to dout for both modes, and reads a weak cell
+       (its six thresholds 4.5 kit sigma along the read current's gradient)
+       as a further word.
+     - t_sen_dout_ns and self_timed_sen_dout_ns (printed), and the rows
+       self_timed_latch_split and weak_cell_latch_split with their ss copies
+   * - 31
+     - The self-test bench passed a controller that raises done together
+       with busy's fall, one cycle before the last read's compare.
+     - serious
+     - A data retention fault that only the last read of element 6 in the
+       checkerboard pass can see, and fail and its fields checked at the edge
+       where done rises. The reset test adds a reset in a run, the run after
+       it, and start pulses while busy.
+     - bist_bench with the planted fault mbist_done_early
+       (tests/faults/mbist_done_early.patch), and the bist_control row
+   * - 32
+     - The model's write surfaces were checked by no row, and the fixture that
+       fits them held both write cells in one circuit, where one cell's flip
+       could knock the other over.
+     - moderate
+     - One write circuit a side, and the write surfaces checked on the same
+       30 fresh samples as the read surfaces at 1.2 to 1.95 V.
+     - model_write_error (model.wm_error_mv at most 10 mV, every corner)

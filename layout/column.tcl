@@ -83,7 +83,7 @@ load column
 # strap and their vdd_array rails (metal3) a metal3 strap, both running down
 # to the precharge's lines of the same net.
 set supply_lines {
-    xsa {vss 1.35 1.75 vdd 4.85 5.25 vdd 8.35 8.75 vss 12.85 13.25 vdd 18.80 19.20}
+    xsa {vdd 0.25 0.65 vss 5.69 6.09 vdd 9.05 9.45 vdd 12.55 12.95 vss 17.05 17.45 vdd 23.00 23.40}
     xwd {vdd 0.44 0.77 vss 1.715 2.045}
     xpch {vdd 1.075 1.405 vss 2.35 2.68}
 }
@@ -122,7 +122,9 @@ for {set row 0} {$row < $rows} {incr row} {
         pin wl$row metal1 0 [expr {$origin + 0.745}] $pitch [expr {$origin + 0.975}]
     }
 }
-pin sae metal3 0 [expr {$base(xsa) + 2.90}] $pitch [expr {$base(xsa) + 3.30}]
+pin sen_replica metal3 0 [expr {$base(xsa) + 1.10}] $pitch [expr {$base(xsa) + 1.50}]
+pin sae metal3 0 [expr {$base(xsa) + 1.89}] $pitch [expr {$base(xsa) + 2.29}]
+pin self_timed metal3 0 [expr {$base(xsa) + 2.59}] $pitch [expr {$base(xsa) + 2.99}]
 pin dout metal2 0.32 $base(xsa) 0.60 [expr {$base(xsa) + 0.40}]
 pin din metal4 2.25 $base(xsa) 2.55 [expr {$base(xsa) + 0.40}]
 foreach {block cell net} {xwd wdrv we xpch precharge pch_b} {
@@ -139,6 +141,12 @@ foreach row [array names origins] {
 dict for {net spot} $probes(senseamp) {
     probe xsa_$net $spot $base(xsa)
 }
+
+# The write driver's we_gate runs on li only, so its label goes on a metal1
+# pad dropped onto that li.
+lassign [dict get $probes(wdrv) we_gate] layer x1 y1 x2 y2
+via mcon $x1 [expr {$base(xwd) + $y1}] $x2 [expr {$base(xwd) + $y2}]
+probe xwd_we_gate [list metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.115}] [expr {$x2 + 0.06}] [expr {$y2 + 0.115}]] $base(xwd)
 
 # checks and output
 select top cell

@@ -91,3 +91,32 @@ proc contact_bus {xs y {x_end ""}} {
     }
     rect m1 [expr {[lindex $xs 0] - 0.03}] [expr {$y - 0.06}] $x_end [expr {$y + 0.23}]
 }
+
+# kit transistor placed by the centre of its channel (nf 1, no guard ring,
+# contacts on li only, no gate contact unless topc or botc is given)
+proc channel_fet {type name w l cx cy args} {
+    set options [dict merge {topc 0 botc 0} $args]
+    set halfx [expr {$l / 2.0 + 0.29}]
+    if {$type eq "pfet"} {
+        set halfx [expr {$halfx + 0.18}]
+        set below [expr {[dict get $options botc] ? 0.50 : 0.31}]
+    } else {
+        set below [expr {[dict get $options botc] ? 0.44 : 0.13}]
+    }
+    set x [expr {$cx - $halfx}]
+    set y [expr {$cy - $w / 2.0 - $below}]
+    fet $type $name $w $l [format %.3f $x] [format %.3f $y] viasrc 0 viadrn 0 viagate 0 {*}$options
+}
+
+# poly contact with its licon centred on (x, y): poly and li pads around it
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+# mcon centred on (x, y) under a metal1 pad of the minimum area
+proc m1_pad {x y} {
+    via mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}

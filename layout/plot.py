@@ -25,6 +25,7 @@ LAYERS = (
 
 VIEWS = (
     ("column", "layout_column.png", 360, 1600, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3", "metal4")),
+    ("replica", "layout_replica.png", 360, 2200, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3", "metal4")),
     ("bitcell", "layout_bitcell.png", 900, 560, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3")),
 )
 

@@ -101,30 +101,49 @@ proc draw_senseamp {} {
     set strip_outer [expr {$x_outer - 0.22}]
     set strip_middle [expr {$x_outer + 0.22}]
 
-    # row centres, from the bottom
-    set y_late_n 0.85
-    set y_tap_low 1.55
-    set y_early_n 2.25
-    set y_sae 3.1
-    set y_early_p 4.15
-    set y_tap_chain 5.05
-    set y_late_p 5.95
-    set y_reset_p 7.85
-    set y_tap_nand 8.55
-    set y_hold_p 9.25
-    set y_hold_n 11.15
-    set y_reset_n 12.35
-    set y_tap_high 13.05
-    set y_tail 14.5
+    # Delay chain and mode select, from the bottom. The input row faces the
+    # stack row across the input rails, and the stack row holds the upper
+    # device of each NAND2 stack, so it needs no tap of its own.
+    set y_tap_bottom 0.45
+    set y_input_p 1.77
+    set y_stack_n 2.95
+    set y_foot_n 4.57
+    set y_tap_low [expr {$y_foot_n + 1.32}]
+    set y_chain_n [expr {$y_tap_low + 0.48}]
+    set y_chain_p [expr {$y_chain_n + 1.56}]
+    set y_tap_chain [expr {$y_chain_p + 1.32}]
+    set y_late_p [expr {$y_tap_chain + 1.32}]
+
+    # gate contact centres of those rows, and the input rails
+    set y_input_gate [expr {$y_input_p + 0.32}]
+    set y_stack_gate [expr {$y_stack_n - 0.275}]
+    set y_foot_gate [expr {$y_foot_n - 0.275}]
+    set y_chain_n_gate [expr {$y_chain_n + 0.695}]
+    set y_chain_p_gate [expr {$y_chain_p - 0.32}]
+    set y_late_gate [expr {$y_late_p + 0.32}]
+    set y_sen_replica 1.3
+    set y_sae $y_input_gate
+    set y_self_timed 2.79
+
+    # set and reset NAND, output latch and latch rows, from the bottom
+    set y_reset_p [expr {$y_late_p + 1.48}]
+    set y_tap_nand [expr {$y_reset_p + 0.7}]
+    set y_hold_p [expr {$y_reset_p + 1.4}]
+    set y_hold_n [expr {$y_reset_p + 3.3}]
+    set y_reset_n [expr {$y_reset_p + 4.5}]
+    set y_tap_high [expr {$y_reset_p + 5.2}]
+    set y_tail [expr {$y_reset_p + 6.65}]
     set y_detector_n [expr {$y_tail - 0.55}]
     set y_latch [expr {$y_tail + 1.8}]
     set y_restore [expr {$y_latch + 2.7}]
     set y_iso [expr {$y_restore + 1.5}]
     set top [expr {$y_iso + 1.15}]
+    set y_holdb_jog [expr {$y_late_gate + 0.44}]
 
     # wells
     rect nwell 0 [expr {$y_restore - 1.0}] 4.8 $top
-    rect nwell 0 3.15 4.8 10.05
+    rect nwell 0 [expr {$y_chain_p - 0.5}] 4.8 [expr {$y_hold_p + 0.8}]
+    rect nwell 0 0 4.8 [expr {$y_input_p + 0.5}]
 
     # ---------------------------------------------------------------
     # isolation pair and fallen-node detector PMOS
@@ -294,7 +313,7 @@ proc draw_senseamp {} {
     sa_cut via1 [sa_mirror 2.0] $y_hold_cross
     rect metal1 [expr {$x_outer - 0.145}] [expr {$y_hold_cross - 0.13}] [sa_mirror 1.82] [expr {$y_hold_cross + 0.13}]
     sa_cut mcon $x_outer $y_hold_cross
-    rect metal2 1.93 [expr {$y_sae + 0.07}] 2.07 $y_hold_n_out
+    rect metal2 1.93 [expr {$y_holdb_jog - 0.07}] 2.07 $y_hold_n_out
     rect metal2 [sa_mirror 2.13] $y_hold_cross [sa_mirror 1.87] $y_hold_n_out
     rect metal2 [sa_mirror 2.07] $y_hold_p [sa_mirror 1.93] $y_hold_cross
 
@@ -327,122 +346,225 @@ proc draw_senseamp {} {
     sa_nand_inputs $y_reset_p_gates $x_outer $x_inner
 
     # ---------------------------------------------------------------
-    # delay chain, third and fourth stages, PMOS
-    sa_fet pfet xc3p 0.42 0.5 1.4 $y_late_p botc 0
-    sa_fet pfet xc4p 0.84 0.15 2.62 $y_late_p botc 0
-    rect li 0.92 $y_tap_chain 1.09 [expr {$y_late_p - 0.2}]
-    rect li 2.755 $y_tap_chain 2.925 [expr {$y_late_p - 0.3}]
-    sa_cut mcon 2.4 $y_late_p
-    sa_cut via1 2.4 $y_late_p
+    # chain PMOS: output inverter, second stage, first-stage mode input
+    sa_fet pfet xop 0.84 0.15 $x_outer [expr {$y_chain_p + 0.42}] topc 0
+    sa_fet pfet xc2p 0.42 1.5 2.355 [expr {$y_chain_p + 0.21}] topc 0
+    sa_fet pfet xc1q 0.42 0.15 4.03 [expr {$y_chain_p + 0.21}] topc 0
+    rect li [expr {$strip_middle - 0.085}] [expr {$y_chain_p + 0.6}] [expr {$strip_middle + 0.085}] $y_tap_chain
+    rect li 1.375 [expr {$y_chain_p + 0.2}] 1.545 $y_tap_chain
+    rect li 3.725 [expr {$y_chain_p + 0.2}] 3.895 $y_tap_chain
 
-    # chain2 onto the third-stage gate
-    set y_stage3_gate [expr {$y_late_p + 0.53}]
-    sa_cut mcon 1.3 $y_stage3_gate
-    sa_cut via1 1.0 $y_stage3_gate
-    rect metal1 0.82 [expr {$y_stage3_gate - 0.13}] 1.445 [expr {$y_stage3_gate + 0.13}]
-
-    # chain3 onto the fourth-stage gate and down
-    set y_stage4_gate [expr {$y_late_p + 0.74}]
-    sa_cut mcon 1.795 $y_late_p
-    sa_cut via1 1.55 $y_late_p
-    rect metal1 1.37 [expr {$y_late_p - 0.13}] 1.94 [expr {$y_late_p + 0.13}]
-    rect metal1 1.725 $y_late_p 1.865 [expr {$y_stage4_gate + 0.115}]
-    rect metal1 1.725 [expr {$y_stage4_gate - 0.115}] 2.765 [expr {$y_stage4_gate + 0.115}]
-    sa_cut mcon 2.62 $y_stage4_gate
+    # late PMOS: replica NAND2 mode input, sen driver replica input, third stage
+    sa_fet pfet xrsq 0.42 0.15 $x_outer [expr {$y_late_p - 0.21}] botc 0
+    sa_fet pfet xc4q 0.84 0.15 2.18 [expr {$y_late_p - 0.42}] botc 0
+    sa_fet pfet xc3p 0.42 0.5 3.45 [expr {$y_late_p - 0.21}] botc 0
+    rect li [expr {$strip_outer - 0.085}] $y_tap_chain [expr {$strip_outer + 0.085}] [expr {$y_late_p - 0.2}]
+    rect li 1.875 $y_tap_chain 2.045 [expr {$y_late_p - 0.6}]
+    rect li 3.76 $y_tap_chain 3.93 [expr {$y_late_p - 0.2}]
 
     # delay chain vdd tap rail
     sa_tap_rail n $y_tap_chain
-    sa_stack 3.5 $y_tap_chain
+    sa_stack 3.9 $y_tap_chain
 
-    # output inverter, second and first stages, PMOS
-    sa_fet pfet xop 0.84 0.15 $x_outer $y_early_p topc 0
-    sa_fet pfet xc2p 0.42 1.5 2.355 $y_early_p topc 0
-    sa_fet pfet xc1p 0.42 0.15 4.03 $y_early_p topc 0
-    rect li [expr {$strip_middle - 0.085}] [expr {$y_early_p + 0.3}] [expr {$strip_middle + 0.085}] $y_tap_chain
-    rect li 3.165 [expr {$y_early_p + 0.2}] 3.335 $y_tap_chain
-    rect li 4.165 [expr {$y_early_p + 0.2}] 4.335 $y_tap_chain
+    # replica_b from the replica NAND2 onto the sen driver gate
+    rect li 0.815 [expr {$y_late_p - 0.15}] 1.185 [expr {$y_late_p + 0.02}]
+    rect li 1.015 [expr {$y_late_p - 0.15}] 1.185 [expr {$y_late_gate + 0.085}]
+    rect li 1.015 [expr {$y_late_gate - 0.085}] 2.1 [expr {$y_late_gate + 0.085}]
 
-    # output inverter, second and first stages, NMOS
-    sa_fet nfet xon 0.42 0.15 $x_outer $y_early_n botc 0
-    sa_fet nfet xc2n 0.42 0.15 2.355 $y_early_n botc 0
-    sa_fet nfet xc1n 0.42 0.15 4.03 $y_early_n botc 0
-    rect li [expr {$strip_middle - 0.085}] $y_tap_low [expr {$strip_middle + 0.085}] [expr {$y_early_n - 0.2}]
-    rect li 2.49 $y_tap_low 2.66 [expr {$y_early_n - 0.2}]
-    rect li 4.165 $y_tap_low 4.335 [expr {$y_early_n - 0.2}]
+    # sen out of the late row
+    set y_late_mid [expr {$y_late_p - 0.64}]
+    sa_cut mcon 2.4 $y_late_mid
+    sa_cut via1 2.4 $y_late_mid
 
-    # gate columns
-    rect li [expr {$x_outer - 0.165}] [expr {$y_early_n + 0.4}] [expr {$x_outer + 0.165}] [expr {$y_early_p - 0.655}]
-    rect li 2.19 [expr {$y_early_n + 0.4}] 2.52 [expr {$y_early_p - 0.445}]
-    rect li 3.865 [expr {$y_early_n + 0.4}] 4.33 [expr {$y_early_p - 0.445}]
+    # ---------------------------------------------------------------
+    # chain NMOS: output inverter, third stage, second stage
+    sa_fet nfet xon 0.42 0.15 $x_outer [expr {$y_chain_n + 0.21}] botc 0
+    sa_fet nfet xc3n 0.42 0.75 1.98 [expr {$y_chain_n + 0.21}] botc 0
+    sa_fet nfet xc2n 0.42 0.15 3.7 [expr {$y_chain_n + 0.21}] botc 0
+    rect li [expr {$strip_middle - 0.085}] $y_tap_low [expr {$strip_middle + 0.085}] [expr {$y_chain_n + 0.2}]
+    rect li 1.375 $y_tap_low 1.545 [expr {$y_chain_n + 0.2}]
+    rect li 3.835 $y_tap_low 4.005 [expr {$y_chain_n + 0.2}]
 
-    # sae onto the first stage
-    sa_stack 4.23 $y_sae
-
-    # chain1 to the second stage
-    set y_chain1 [expr {$y_sae - 0.2}]
-    sa_cut mcon 3.81 $y_early_n
-    sa_cut mcon 3.81 $y_early_p
-    rect metal1 3.74 $y_early_n 3.88 $y_early_p
-    rect metal1 2.21 [expr {$y_chain1 - 0.115}] 3.88 [expr {$y_chain1 + 0.115}]
-    sa_cut mcon 2.355 $y_chain1
+    # holdb gate column, and chain1 from the second-stage NMOS gate to the PMOS gate
+    rect li [expr {$x_outer - 0.165}] [expr {$y_chain_n_gate - 0.085}] [expr {$x_outer + 0.165}] [expr {$y_chain_p_gate + 0.085}]
+    rect li 3.525 [expr {$y_chain_n_gate - 0.085}] 3.695 [expr {$y_chain_p_gate + 0.085}]
+    rect li 3.0 [expr {$y_chain_p_gate - 0.085}] 3.695 [expr {$y_chain_p_gate + 0.085}]
 
     # holdb onto the output inverter
-    set y_holdb_in [expr {$y_sae + 0.2}]
-    sa_cut via1 2.0 $y_holdb_in
-    rect metal1 [expr {$x_outer - 0.145}] [expr {$y_holdb_in - 0.13}] 2.18 [expr {$y_holdb_in + 0.13}]
-    sa_cut mcon $x_outer $y_holdb_in
+    sa_cut mcon $x_outer $y_chain_n_gate
+    sa_cut via1 1.3 $y_chain_n_gate
+    rect metal1 [expr {$x_outer - 0.145}] [expr {$y_chain_n_gate - 0.115}] 1.48 [expr {$y_chain_n_gate + 0.115}]
+    rect metal2 1.23 $y_chain_n_gate 1.37 [expr {$y_holdb_jog + 0.07}]
+    rect metal2 1.23 [expr {$y_holdb_jog - 0.07}] 2.07 [expr {$y_holdb_jog + 0.07}]
 
-    # chain2 out of the second stage
-    sa_cut mcon 1.46 $y_early_p
-    sa_cut via1 1.0 $y_early_p
-    rect metal1 0.82 [expr {$y_early_p - 0.13}] 1.605 [expr {$y_early_p + 0.13}]
-    sa_cut mcon 2.135 $y_early_n
-    sa_cut via1 1.0 $y_early_n
-    rect metal1 0.82 [expr {$y_early_n - 0.13}] 2.28 [expr {$y_early_n + 0.13}]
+    # dout from both output devices down to the bottom edge
+    set y_chain_n_mid [expr {$y_chain_n + 0.21}]
+    set y_chain_p_mid [expr {$y_chain_p + 0.42}]
+    foreach y [list $y_chain_n_mid $y_chain_p_mid] {
+        sa_cut mcon $strip_outer $y
+        sa_cut via1 0.6 $y
+    }
+    rect metal2 0.53 0 0.67 $y_chain_p_mid
+    pin dout metal2 0.32 0 0.60 0.4
 
-    # dout down to the bottom edge
-    sa_cut mcon $strip_outer $y_early_p
-    sa_cut via1 $strip_outer $y_early_p
-    sa_cut mcon $strip_outer $y_early_n
-    sa_cut via1 $strip_outer $y_early_n
-    rect metal2 [expr {$strip_outer - 0.07}] 0 [expr {$strip_outer + 0.07}] $y_early_p
-    pin dout metal2 [expr {$strip_outer - 0.14}] 0 [expr {$strip_outer + 0.14}] 0.4
+    # chain2 out of the second stage, onto the third-stage gates
+    set y_chain_p_low [expr {$y_chain_p + 0.21}]
+    sa_cut mcon 3.48 $y_chain_n_mid
+    sa_cut mcon 3.25 $y_chain_p_low
+    rect metal1 3.23 [expr {$y_chain_n_mid - 0.115}] 3.625 [expr {$y_chain_n_mid + 0.115}]
+    rect metal1 3.23 $y_chain_n_mid 3.37 $y_chain_p_low
+    sa_cut mcon 2.2 $y_chain_n_gate
+    rect metal1 2.055 [expr {$y_chain_n_gate - 0.115}] 3.37 [expr {$y_chain_n_gate + 0.115}]
+    sa_cut via1 3.3 $y_chain_p_low
+    rect metal2 3.23 $y_chain_p_low 3.37 $y_late_gate
+    sa_cut via1 3.3 $y_late_gate
+    sa_cut mcon 3.45 $y_late_gate
 
-    # sen trunk, from the fourth stage to the isolation gates
-    rect metal2 2.33 [expr {$y_late_n - 0.13}] 2.47 [expr {$y_iso + 0.95}]
+    # chain1 onto the second-stage gates and the first-stage mode pull-up
+    sa_cut mcon 3.7 $y_chain_n_gate
+    sa_cut via1 4.2 $y_chain_n_gate
+    rect metal1 3.555 [expr {$y_chain_n_gate - 0.115}] 4.38 [expr {$y_chain_n_gate + 0.115}]
+    sa_cut mcon 4.25 $y_chain_p_low
+    sa_cut via1 4.2 $y_chain_p_low
+    rect metal2 4.13 $y_stack_gate 4.27 $y_chain_p_low
+
+    # chain3 out of the third stage, down to the sen driver gates
+    sa_cut mcon 2.5 $y_chain_n_mid
+    sa_cut via1 2.85 $y_chain_n_mid
+    rect metal1 2.355 [expr {$y_chain_n_mid - 0.13}] 3.03 [expr {$y_chain_n_mid + 0.13}]
+    set y_late_low [expr {$y_late_p - 0.21}]
+    sa_cut mcon 3.055 $y_late_low
+    sa_cut via1 2.85 $y_late_low
+    rect metal2 2.78 $y_input_gate 2.92 $y_late_low
+
+    # self_timed_b onto the first-stage mode pull-up
+    sa_cut via1 3.8 $y_chain_p_gate
+    sa_cut mcon 4.03 $y_chain_p_gate
+    rect metal1 3.8 [expr {$y_chain_p_gate - 0.115}] 4.03 [expr {$y_chain_p_gate + 0.115}]
 
     # ---------------------------------------------------------------
     # lower vss tap rail
     sa_tap_rail p $y_tap_low
-    sa_stack 3.3 $y_tap_low
+    sa_stack 1.32 $y_tap_low
+    sa_stack 3.35 $y_tap_low
 
-    # third and fourth stages, NMOS
-    sa_fet nfet xc3n 0.42 0.75 1.3 $y_late_n topc 0
-    sa_fet nfet xc4n 0.42 0.15 2.62 $y_late_n topc 0
-    rect li 0.695 [expr {$y_late_n + 0.2}] 0.865 $y_tap_low
-    rect li 2.755 [expr {$y_late_n + 0.2}] 2.925 $y_tap_low
-    sa_cut mcon 2.4 $y_late_n
-    sa_cut via1 2.4 $y_late_n
+    # foot row: mode inverter and the lower device of each NAND2 stack
+    sa_fet nfet xstn 0.42 0.15 $x_outer [expr {$y_foot_n + 0.21}] topc 0
+    sa_fet nfet xrsm 0.84 0.15 1.68 [expr {$y_foot_n + 0.42}] topc 0
+    sa_fet nfet xc4m 0.84 0.15 3.12 [expr {$y_foot_n + 0.42}] topc 0
+    sa_fet nfet xc1m 0.84 0.15 4.12 [expr {$y_foot_n + 0.42}] topc 0
 
-    # chain2 onto the third-stage gate
-    set y_stage3_n_gate [expr {$y_late_n - 0.485}]
-    sa_cut mcon 1.05 $y_stage3_n_gate
-    sa_cut via1 1.0 $y_stage3_n_gate
-    rect metal2 0.93 $y_stage3_n_gate 1.07 $y_stage3_gate
+    # foot sources up to the tap rail
+    rect li [expr {$strip_middle - 0.085}] [expr {$y_foot_n + 0.2}] [expr {$strip_middle + 0.085}] $y_tap_low
+    foreach x {1.46 3.34 4.34} {
+        rect li [expr {$x - 0.085}] [expr {$y_foot_n + 0.6}] [expr {$x + 0.085}] $y_tap_low
+    }
 
-    # chain3 out of the third stage, onto the fourth-stage gate
-    sa_cut mcon 1.82 $y_late_n
-    sa_cut via1 1.55 $y_late_n
-    rect metal1 1.37 [expr {$y_late_n - 0.13}] 1.965 [expr {$y_late_n + 0.13}]
-    rect metal1 1.75 [expr {$y_stage3_n_gate - 0.115}] 1.89 $y_late_n
-    rect metal1 1.75 [expr {$y_stage3_n_gate - 0.115}] 2.765 [expr {$y_stage3_n_gate + 0.115}]
-    sa_cut mcon 2.62 $y_stage3_n_gate
-    rect metal2 1.48 $y_late_n 1.62 $y_late_p
+    # stack row: upper device of each NAND2 stack
+    foreach {name x} {xrsn 1.88 xc4n 2.92 xc1n 3.92} {
+        sa_fet nfet $name 0.84 0.15 $x [expr {$y_stack_n + 0.42}] topc 0
+    }
+
+    # Stack middle nodes rise between the foot gate contacts: each upper device
+    # sits 0.2 um off its lower device, so that its strip clears the lower gate
+    # contact and lands on the lower device's drain.
+    set y_riser_top [expr {$y_foot_n + 0.15}]
+    foreach {x_upper x_lower} {2.1 1.9 2.7 2.9 3.7 3.9} {
+        rect li [expr {$x_upper - 0.085}] [expr {$y_stack_n + 0.8}] [expr {$x_upper + 0.085}] $y_riser_top
+        rect li [expr {min($x_upper, $x_lower) - 0.085}] [expr {$y_foot_n - 0.02}] [expr {max($x_upper, $x_lower) + 0.085}] $y_riser_top
+    }
+
+    # self_timed: input-row gate up to the foot-row gates, with the rail's stack on a stub
+    rect li [expr {$x_outer - 0.165}] [expr {$y_input_gate - 0.085}] [expr {$x_outer + 0.165}] [expr {$y_foot_gate + 0.085}]
+    rect li [expr {$x_outer - 0.165}] [expr {$y_foot_gate - 0.085}] 1.845 [expr {$y_foot_gate + 0.085}]
+    rect li [expr {$x_outer - 0.165}] [expr {$y_self_timed - 0.1}] 1.075 [expr {$y_self_timed + 0.1}]
+    sa_stack 0.95 $y_self_timed
+    rect metal2 0.88 $y_self_timed 1.02 $y_late_gate
+    sa_cut via1 0.95 $y_late_gate
+    sa_cut mcon $x_outer $y_late_gate
+
+    # self_timed_b from the mode inverter onto both first-stage mode gates
+    set y_input_mid [expr {$y_input_p - 0.21}]
+    set y_foot_mid [expr {$y_foot_n + 0.21}]
+    sa_cut mcon $strip_outer $y_input_mid
+    sa_cut mcon $strip_outer $y_foot_mid
+    rect metal1 [expr {$strip_outer - 0.07}] $y_input_mid [expr {$strip_outer + 0.07}] $y_foot_mid
+    rect metal1 [expr {$strip_outer - 0.07}] [expr {$y_foot_mid - 0.13}] 4.19 [expr {$y_foot_mid + 0.13}]
+    sa_cut mcon 4.12 $y_foot_gate
+    rect metal1 4.05 $y_foot_gate 4.19 $y_foot_mid
+    sa_cut via1 3.8 $y_foot_mid
+    rect metal2 3.73 $y_foot_mid 3.87 $y_chain_p_gate
+
+    # replica_b from the stack row onto the sen driver foot gate, and up
+    set y_stack_high [expr {$y_stack_n + 0.65}]
+    sa_cut mcon 1.66 $y_stack_high
+    rect metal1 1.59 $y_stack_high 1.73 $y_foot_gate
+    rect metal1 1.59 [expr {$y_foot_gate - 0.115}] 3.265 [expr {$y_foot_gate + 0.115}]
+    sa_cut mcon 3.12 $y_foot_gate
+    sa_cut via1 1.72 $y_foot_gate
+    rect metal2 1.65 $y_foot_gate 1.79 $y_late_gate
+    sa_cut via1 1.72 $y_late_gate
+    sa_cut mcon 1.72 $y_late_gate
 
     # ---------------------------------------------------------------
-    # Each supply reaches the block in two separate wells or tap rails, so a
+    # input row: mode inverter, replica NAND2, sen driver and first stage
+    foreach {name w x} {xstp 0.42 0.68 xrsp 0.42 1.88 xc4p 0.84 2.92 xc1p 0.42 3.92} {
+        sa_fet pfet $name $w 0.15 $x [expr {$y_input_p - $w / 2.0}] botc 0
+    }
+
+    # input sources down to the bottom tap rail
+    foreach x {0.9 2.1 2.7 3.7} {
+        rect li [expr {$x - 0.085}] $y_tap_bottom [expr {$x + 0.085}] [expr {$y_input_p - 0.3}]
+    }
+
+    # gate columns across to the stack row: sen_replica, chain3, sae
+    foreach x {1.88 2.92 3.92} {
+        rect li [expr {$x - 0.165}] [expr {$y_input_gate - 0.085}] [expr {$x + 0.165}] [expr {$y_stack_gate + 0.085}]
+    }
+
+    # NAND2 outputs from the input row to the stack row, beside the gate
+    # columns: replica_b, sen, chain1
+    foreach {x_jog x_strip} {1.46 1.66 3.34 3.14 4.34 4.14} {
+        rect li [expr {$x_jog - 0.085}] [expr {$y_input_p - 0.15}] [expr {$x_jog + 0.085}] [expr {$y_stack_n + 0.15}]
+        foreach y [list [expr {$y_input_p - 0.15}] [expr {$y_stack_n - 0.02}]] {
+            rect li [expr {min($x_jog, $x_strip) - 0.085}] $y [expr {max($x_jog, $x_strip) + 0.085}] [expr {$y + 0.17}]
+        }
+    }
+
+    # rails onto the gates: sae, sen_replica
+    sa_stack 3.92 $y_sae
+    sa_cut via2 1.88 $y_sen_replica
+    rect metal2 1.81 $y_sen_replica 1.95 $y_input_gate
+    sa_cut via1 1.88 $y_input_gate
+    sa_cut mcon 1.88 $y_input_gate
+
+    # chain3 onto the sen driver gates
+    sa_cut mcon 2.92 $y_input_gate
+    sa_cut via1 2.85 $y_input_gate
+
+    # sen into its trunk, which runs to the isolation gates
+    sa_cut mcon 3.34 $y_stack_gate
+    sa_cut via1 2.4 $y_stack_gate
+    rect metal1 2.22 [expr {$y_stack_gate - 0.13}] 3.485 [expr {$y_stack_gate + 0.13}]
+    rect metal2 2.33 [expr {$y_stack_gate - 0.13}] 2.47 [expr {$y_iso + 0.95}]
+
+    # chain1 up to the second stage
+    sa_cut mcon 4.34 $y_stack_gate
+    sa_cut via1 4.2 $y_stack_gate
+
+    # bottom vdd tap rail
+    # A via2 onto the vdd strap here would touch the dout pin, so the tap
+    # reaches the strap through metal1 and a via1 above the pin instead.
+    sa_tap_rail n $y_tap_bottom
+    sa_stack 3.0 $y_tap_bottom
+    sa_cut mcon 0.45 $y_tap_bottom
+    sa_cut via1 0.25 0.75
+    rect metal1 0.07 [expr {$y_tap_bottom - 0.115}] 0.595 0.88
+
+    # ---------------------------------------------------------------
+    # Each supply reaches the block in separate wells or tap rails, so a
     # metal2 strap joins its metal3 rails here: vdd on the left, vss on the right.
-    rect metal2 0.07 $y_tap_chain 0.21 $y_restore
+    rect metal2 0.07 0.57 0.21 $y_restore
     rect metal2 4.59 $y_tap_low 4.73 $y_restore
     foreach y [list $y_tap_chain $y_tap_nand $y_restore] {
         via via2 0.07 [expr {$y - 0.14}] 0.35 [expr {$y + 0.14}]
@@ -452,8 +574,11 @@ proc draw_senseamp {} {
     }
 
     # metal3 rails and din
-    sa_rail vss $y_tap_low 0.4
+    sa_rail vdd $y_tap_bottom 0.4
+    sa_rail sen_replica $y_sen_replica 0.4
     sa_rail sae $y_sae 0.4
+    sa_rail self_timed $y_self_timed 0.4
+    sa_rail vss $y_tap_low 0.4
     sa_rail vdd $y_tap_chain 0.4
     sa_rail vdd $y_tap_nand 0.4
     sa_rail vss $y_tap_high 0.4

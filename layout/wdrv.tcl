@@ -112,5 +112,6 @@ proc draw_wdrv {} {
     pin vss m3 0 1.715 $width 2.045
 
     return [dict create din {met4 2.25 0 2.55 2.675} we {met3 0 1.085 4.80 1.415} \
-        vss {met3 0 1.715 4.80 2.045} vdd {met3 0 0.44 4.80 0.77}]
+        vss {met3 0 1.715 4.80 2.045} vdd {met3 0 0.44 4.80 0.77} \
+        we_gate {li1 2.445 3.065 2.615 3.235}]
 }

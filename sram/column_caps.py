@@ -146,7 +146,7 @@ vdin din 0 0
 {sources}
 rwl0 wl0 wl_bias 1g
 vwl_bias wl_bias 0 {{vdd/2}}
-xcol {wordlines} pch_b we sae din dout vdd vdd 0 column
+xcol {wordlines} pch_b we sae 0 0 din dout vdd vdd 0 column
 cdout dout 0 5f
 .nodeset {nodesets}
 

@@ -119,28 +119,37 @@ def margins(records, out):
 
 
 def read_access(run, out):
+    """Reads of words 5 and 10 in chain mode (left) and self-timed (right), with the replica's nets."""
     waves = macro_post.read_waves(run / READ_ACCESS / macro_post.WAVES)
-    access = run_value(run, "read_access", "ss temp=-40 vdd=1.5")
-    first = stimulus.FIRST_EDGE_NS + stimulus.PERIOD_NS * stimulus.BENCHES["read_access"].window
-    start, stop = first - 2, first + 2 * stimulus.PERIOD_NS
-    shown = (waves["time"] >= start) & (waves["time"] <= stop)
-    time = waves["time"][shown]
+    access = {mode: run_value(run, row, "ss temp=-40 vdd=1.5")
+              for mode, row in ((0, "read_access"), (1, "read_access_self_timed"))}
+    bench = stimulus.BENCHES["read_access"]
+    firsts = {0: bench.window, 1: bench.self_timed_window + 1}
     plt = _pyplot()
     panels = (
-        (("clk", "clk"), ("xmem.wl5", "wl5"), ("xmem.wl10", "wl10")),
+        (("clk", "clk"), ("xmem.wl5", "wl5"), ("xmem.wl10", "wl10"), ("replica_wl", "rwl")),
         (("last_bl", "bl"), ("last_blb", "blb"), ("last_sl", "sl"), ("last_slb", "slb")),
-        (("last_sen", "sen"), (f"dout{stimulus.SENSED_COLUMN}", f"dout{stimulus.SENSED_COLUMN}")),
+        (("last_sen", "sen"), ("xmem.sen_replica", "sen_replica"), (f"dout{stimulus.SENSED_COLUMN}", f"dout{stimulus.SENSED_COLUMN}")),
     )
-    figure, rows = plt.subplots(len(panels), 1, figsize=(6.4, 5.6), dpi=DPI, sharex=True)
-    for axes, panel in zip(rows, panels):
-        for name, label in panel:
-            axes.plot(time, waves[name][shown], label=label, linewidth=1)
-        axes.set_ylabel("V")
-        axes.legend(fontsize=7, ncol=4, loc="center right")
-        axes.grid(alpha=0.3)
-    rows[0].set_title(f"Reads of words 5 and 10, ss, -40 C, 1.5 V, extracted column, bit {stimulus.SENSED_COLUMN}\n"
-                      f"read access {access:.2f} ns (worst bit and polarity)", fontsize=9)
-    rows[-1].set_xlabel("time (ns)")
+    figure, grid = plt.subplots(len(panels), 2, figsize=(9.6, 5.8), dpi=DPI, sharey=True)
+    for mode, column in ((0, 0), (1, 1)):
+        first = stimulus.rising_edge(firsts[mode])
+        start, stop = first - 2, first + 2 * stimulus.PERIOD_NS - 8
+        shown = (waves["time"] >= start) & (waves["time"] <= stop)
+        time = waves["time"][shown]
+        for row, panel in enumerate(panels):
+            axes = grid[row][column]
+            for name, label in panel:
+                axes.plot(time, waves[name][shown], label=label, linewidth=1)
+            axes.legend(fontsize=7, ncol=4, loc="center right")
+            axes.grid(alpha=0.3)
+            if column == 0:
+                axes.set_ylabel("V")
+        words = "chain" if mode == 0 else "self-timed"
+        grid[0][column].set_title(f"{words}: reads of words 5 and 10, read access {access[mode]:.2f} ns", fontsize=9)
+        grid[-1][column].set_xlabel("time (ns)")
+    figure.suptitle(f"ss, -40 C, 1.5 V, extracted column and replica, bit {stimulus.SENSED_COLUMN} "
+                    "(access is the worst bit and polarity)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_read_access.png")
     plt.close(figure)
