@@ -57,8 +57,11 @@ xsnp1 sense_b sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.24
 xsnp2 sense_b fired vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 xsnn1 sense_b fired sense_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1 ps=1.55
 xsnn2 sense_m sae vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
-xsdp sen_replica sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsdn sen_replica sense_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The driver is 6.0/3.0 because the sense amplifiers' NAND2 switches on
+* sen_replica's edge across the 16 columns, and 3.0/1.5 left sen 0.34 ns
+* behind sen_replica at ss, 1.5 V, -40 C.
+xsdp sen_replica sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsdn sen_replica sense_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * close_b = not (self_timed and sae and fired), back to the decoder's wl_en
 * NAND2, so the wordlines close once the read is sensed

@@ -27,13 +27,16 @@ xc3n chain3 chain2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.122 as=0.1
 * sen_replica gated by self_timed, low in chain mode
 xrsp replica_b sen_replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xrsq replica_b self_timed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xrsn replica_b sen_replica replica_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
-xrsm replica_m self_timed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+xrsn replica_b sen_replica replica_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1 ps=1.55
+xrsm replica_m self_timed vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1
 * sen driver: NAND2 of chain3 and replica_b, so either mode raises sen
-* through a 0.84 pull-up, about 100 ps edges into the isolation, tail and
-* gate inputs; the stacked pull-down matches the old 0.42 inverter
+* The chain's pull-up stays at 0.84 (about 100 ps edges into the isolation,
+* tail and gate inputs). The replica's is 2.0, so that sen follows
+* sen_replica within 0.26 ns at ss, 1.5 V, -40 C with 7.7 fF of drawn wire on
+* sen, well inside the 0.39 ns by which the chain trails it at ff, 1.95 V.
+* The stacked pull-down matches the old 0.42 inverter.
 xc4p sen chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
-xc4q sen replica_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
+xc4q sen replica_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xc4n sen chain3 sen_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 xc4m sen_m replica_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 

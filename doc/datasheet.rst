@@ -445,7 +445,8 @@ and the controller checks every word it reads.
    * - start
      - in
      - 1
-     - starts a run when idle (ignored while busy)
+     - starts a run when idle; ignored while busy and at the edge where done
+       rises
    * - sram_a
      - out
      - 4
@@ -543,10 +544,16 @@ rising edge, and drives dout unknown until 6 ns after the rising edge of a
 read. It injects stuck-at 0 and 1, transition faults both ways, all four
 idempotent coupling faults with the aggressor above and below the victim, and
 two address-decoder faults, and checks the element and background that first
-detect each one against the March C- prediction. Every fault is detected in
-its predicted element and the clean run passes. The reset test
-(tb/mbist_reset_tb.sv) finds no unknown output after reset. Both run in
-Icarus as the bist_sim bench.
+detect each one against the March C- prediction. A data retention fault
+(bit 1 of word 15 loses a stored 1 after 800 ns) is seen only by the run's
+last read, element 6 at address 15 in the checkerboard pass, and the bench
+checks fail and its fields at the edge where done rises. Every fault is
+detected in its predicted element and the clean run passes. The reset test
+(tb/mbist_reset_tb.sv) finds no unknown output after reset, asserts reset 200
+cycles into a run and checks every output at 0 and the next run starting at
+element 1 and address 0, and gives start pulses while busy that must not
+disturb the run. Both run in Icarus as the bist_sim bench, which prints
+failures, unknown_outputs and control_failures.
 
 Through the kit's stock OpenROAD flow on sky130hd (flow/mbist/, the bist_flow
 bench), at 50 MHz with a 5 % derate, the controller has 1.51 ns of setup slack

@@ -158,6 +158,50 @@ Extracted sense path slower than the schematic
    vdd_array fell from 0.109 to 0.091 mW, because the drawn bitline is about
    25 fF rather than the 40 fF estimate.
 
+Mode select in the sense amplifier
+   Redrawing the sense amplifier with its mode select (layout/senseamp.tcl)
+   met these, each found by Magic's full rules or by LVS. The stack row's poly
+   end cap touched the foot row's gate-contact pad (poly.1a, and the stack
+   gates shorted to the foot gates), because the rows were spaced by the
+   diffusion-to-poly rule; the foot row went up by 0.23 um. About twenty li
+   bridges stopped 0.02 um short of the generator's strip ends and left
+   0.03 um slots (li.3); the bridges now end with the strips. A 0.26 um via1
+   pad stood proud of a 0.23 um metal1 run (met1.2), and sen's via sat 0.09 um
+   from chain3's (met1.2); the run was widened and sen taken from the other
+   end of its drain. The xwd_we_gate probe pad in the column was first
+   0.067 um2 (met1.6) and is now 0.29 x 0.40 um. The latch part was not
+   touched, and the symmetry rows read as before (sl and slb 3.557 and
+   3.569 fF of wire).
+
+Wider replica pull-up on sen
+   Widening xc4q to 2.0 um and the replica_b stack to 1.26 um (see
+   Self-timed read) kept the block at 25.85 um. The generator puts the gate
+   contacts of a multi-finger 0.15 um device on alternate ends, so the two
+   1.0 um fingers of xc4q have bare gates joined by poly and a hand-drawn
+   contact. The two 1.26 um devices did not fit one above the other in the
+   stack and foot rows, about 0.8 um short, so they share one two-finger
+   diffusion and xstn moved to the stack row. xc4q's fingers came within
+   0.115 um of the chain's tap, which is left out under them, and a 0.04 um li
+   notch (li.3) went when a replica_b jog started at its strip's edge. sen now
+   carries 7.73 fF of wire against 7.64 fF before.
+
+Replica column
+   The replica column (layout/replica.tcl, layout/replica_logic.tcl and
+   layout/wldrv.tcl) met these. In the wordline driver the PMOS generator's
+   well reaches 0.31 um below its diffusion, which broke the N diffusion to
+   well spacing (diff/tap.9) until the gap between the rows went from 0.60 to
+   0.66 um, and the gate contacts then sat too close to the P diffusion
+   (licon.9 with psdm.5a) until they moved 0.28 um above the NMOS. The
+   sen_replica driver's NMOS gates floated in LVS, because their gate lines
+   started at the top of the taller NAND devices beside them. The write driver
+   copy placed straight on the array broke diff/tap.9 against the bitcell's
+   well, so a 0.10 um gap with the bitlines bridged on metal2 separates them.
+   The copies of the write driver and the sense amplifier sit at the far end
+   of the array, upside down, because at the column's heights their tied-off
+   sae, sen_replica, self_timed and we inputs would short the real phase
+   lines on abutment. The logic block takes the periphery end and carries
+   the phase and supply lines at the column's heights.
+
 Margin model
 ------------
 
@@ -201,6 +245,89 @@ Port buffers were delay cells
    hold check on the outputs was also set to the falling edge itself, because
    the wordline closes at 8.0 ns and we at 8.5 ns, 1.5 ns or more before that
    edge.
+
+Self-timed read
+---------------
+
+The replica column, the decoder's close_b NAND2 and the sense amplifier's mode
+select were sized in exploration decks on the schematic: the replica_rw bench's
+circuit (decoder, replica and one column) with a linear 43 fF wordline load
+standing in for fifteen more columns, run with plain ngspice at the sign-off
+corners. Those decks are not kept. The choices were then checked on the
+macro with the drawn column and replica, extracted, in the runs named below.
+
+Write's wordline close lost to the NAND2
+   The NAND2 that replaced the first wl_en inverter puts a second PMOS drain
+   and an NMOS stack on en_mid. In the exploration deck the local we at 90 %
+   then trailed the wordline at 10 % by only 0.005 ns at ss, 1.5 V, -40 C and
+   led it by 0.016 ns at ss, 125 C (the old decoder gave 0.022 and -0.004 ns
+   in the same deck, whose linear load is heavier than the drawn wordline).
+   The NAND2's wl_en pull-up went from 1.26 to 1.8 um and the second stage's
+   NMOS from 1.5 to 2.0 um, which gave 0.058 and 0.032 ns there. On the macro
+   the margin is now 0.13 ns or more at every corner (tracking run below).
+
+NMOS gates as the replica wordline's load
+   The first replica wordline load was four NMOS gates of 1.0/1.0 with source
+   and drain at vss. rwl still led a 43 fF wordline by 0.18 ns at ss, -40 C,
+   because an NMOS gate stays in depletion below its threshold, which is most
+   of the way to half swing at ss, cold. PMOS gates with source, drain and well
+   at vdd stay inverted over the first half of the swing: four of 1.0/1.0 left
+   rwl 0.14 ns ahead, eight put it 0.016 ns behind, and three of 3.0/1.0
+   (9 um2) were chosen for margin.
+
+Six replica cells
+   With four, six and eight replica cells the wordline to sen time at ss,
+   -40 C came to 0.74, 0.70 and 0.69 ns, because rbl falls through the
+   detector's trip point within a few tens of ps once rwl is up and the rest is
+   logic. Six were kept, since more cells average the replica's own mismatch.
+   A 1.68 um detector pull-up, which trips at about 60 % of VDD, fires 56 ps
+   earlier than a 0.84 um one.
+
+Weak cell that held a 1
+   The first gradient deck of sram/weak_cell.py set its .nodeset on xcell.q,
+   while the bitcell's q is a port joined to the top-level node q. The
+   operating point found the cell holding 1, so the read current was 0.1 uA of
+   leakage and the weak cell's current came out at 0.000 of the nominal. The
+   nodeset is now on q and qb, the nominal read current is 78.9 uA at ss,
+   1.5 V, -40 C, and the weak cell draws 0.639 of it (xpg1 +4.32 sigma, xpd1
+   +1.25 sigma, the rest under 0.001 sigma).
+
+One weak-cell direction for every corner
+   The weak cell's deviations are taken along the read current's gradient at
+   ss, 1.5 V, -40 C, where the read is slowest, and applied at every corner.
+   The gradient's direction found the same way at the other nine corner and
+   temperature points (sram/weak_cell.py's functions called from a script
+   that is not kept) lies within 2.2 degrees of it, always xpg1 at 4.27 to
+   4.34 sigma and xpd1 at 1.18 to 1.42 sigma, and the weak cell then draws
+   0.62 (fs, -40 C) to 0.81 (ff, -40 C) of the nominal read current.
+
+AC loads lost between analyses
+   replica_rw first read the wordline load and the sen_replica load of its
+   reference column in two ``ac`` runs and set both loads afterwards. The
+   second analysis's plot hid the first one's vectors, so the wordline load
+   was never set (wl_column_ff printed empty). Each load is now set right
+   after its own analysis.
+
+sen too far behind sen_replica
+   With the drawn sense amplifier, sen reached half swing up to 0.47 ns after
+   sen_replica (ss, 1.5 V, -40 C, ``signoff sim signoff/sram16x16.toml
+   read_access --corner tt,ss,ff,sf,fs --samples 0``), while a column left on
+   its chain trails sen_replica by only about 0.40 ns at ff, 1.95 V, -40 C, so
+   no bound on that lag could tell the two apart. Widening the sense
+   amplifier's replica pull-up on sen from 0.84 to 2.0 um and its replica_b
+   stack from 0.84 to 1.26 um brought the lag to 0.34 ns, and doubling the
+   replica's sen_replica driver to 6.0/3.0 um to 0.26 ns, each tried on the
+   extracted netlist of that run with the widths edited. The sense_enable_lag
+   rows hold it within 0.35 ns.
+
+Self-timed reads still swing the bitline
+   The self-timed sen comes 0.5 to 1.5 ns after the wordline, behind the
+   replica wordline's lag, the detector and four gates, so the low bitline is
+   still most of the way down when it fires and the wordline closes. The mode
+   is about a nanosecond faster than the chain at ss, -40 C, but it spends
+   about the same energy a read, so the plan's targets of a 2.5 ns access and
+   0.22 mW were not reached, while the specification's 6 ns and 0.3 mW rows
+   are met in both modes (see the README's results).
 
 Read path tracking
 ------------------

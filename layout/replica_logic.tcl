@@ -40,11 +40,14 @@ proc draw_replica_logic {height rails wldrv_pads} {
     set x_row 0.05
 
     # the wordline driver and the two NAND rows, from the bottom
+    # The sen_replica driver is two fingers of 1.5 and 3.0, which makes the
+    # sense row 1.74 um taller than the NAND2 needs.
+    set sense_height 5.96
     set close_pads [draw_logic_row replica_close 3.56 1.26 {0.84 0.84 0.84} 3.56]
-    set sense_pads [draw_logic_row replica_sense 4.22 1.26 {0.84 0.84} 4.22 {0.75 1.5}]
+    set sense_pads [draw_logic_row replica_sense $sense_height 1.26 {0.84 0.84} $sense_height {1.5 3.0}]
     load replica_logic
     set rows [dict create xrwl 0.35 xclose 3.60 xsense 7.51]
-    set row_heights [dict create xrwl 2.90 xclose 3.56 xsense 4.22]
+    set row_heights [dict create xrwl 2.90 xclose 3.56 xsense $sense_height]
     dict for {row cell} {xrwl wldrv xclose replica_close xsense replica_sense} {
         place_at $cell $row $x_row [dict get $rows $row]
     }
@@ -64,7 +67,7 @@ proc draw_replica_logic {height rails wldrv_pads} {
     set y_gate(xsense) [expr {$y_sense + [dict get $sense_pads y_gate]}]
 
     # rwl loads: three gates on one diffusion, every terminal but the gate at vdd
-    set y_loads [expr {$y_sense + 4.22 + 0.30}]
+    set y_loads [expr {$y_sense + $sense_height + 0.30}]
     set y_load_centre [expr {$y_loads + 0.60 + 1.50}]
     foreach name {xrwlc0 xrwlc1 xrwlc2} step {0 1 2} {
         channel_fet pfet $name 3.0 1.0 [expr {1.11 + 1.29 * $step}] $y_load_centre botc 1
@@ -85,7 +88,7 @@ proc draw_replica_logic {height rails wldrv_pads} {
     }
     rect m1 $x_row [expr {$y_load_tap - 0.145}] [expr {$width - $x_row}] [expr {$y_load_tap + 0.145}]
     set y_loads_top [expr {$y_load_tap + 0.40}]
-    rect nwell 0.05 [expr {$y_sense + 4.22}] 4.66 $y_loads_top
+    rect nwell 0.05 [expr {$y_sense + $sense_height}] 4.66 $y_loads_top
 
     # detector, an inverter on rbl below the precharge, whose well keeps 0.7 um
     # clear of the top edge for the precharge's own
@@ -156,7 +159,7 @@ proc draw_replica_logic {height rails wldrv_pads} {
     }
 
     # phase lines down to the rows
-    set y_sen [expr {$y_sense + 0.20 + 0.375}]
+    set y_sen [expr {$y_sense + [dict get $sense_pads y_drain]}]
     set reach [dict create self_timed [list $x_self $y_gate(xrwl) $y_gate(xclose)] \
         sae [list $x_sae $y_gate(xrwl) $y_gate(xsense)] \
         sen_replica [list $x_sen $y_sen $y_sen]]

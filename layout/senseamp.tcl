@@ -28,6 +28,22 @@ proc sa_fet_pair {type left right w l cx cy args} {
     sa_fet $type $right $w $l [sa_mirror $cx] $cy {*}$args
 }
 
+# Two fingers of width w on one diffusion centred on (cx, cy), l = 0.15, with
+# bare gates. The generator would put the gate contacts of fingers this short
+# on alternate ends (min_allc), so we turn that off and draw our own.
+proc sa_fingers {type name w cx cy} {
+    set halfx 0.625
+    set below [expr {$w / 2.0 + 0.13}]
+    if {$type eq "pfet"} {
+        set halfx [expr {$halfx + 0.18}]
+        set below [expr {$w / 2.0 + 0.31}]
+    }
+    set x [expr {$cx - $halfx}]
+    set y [expr {$cy - $below}]
+    fet $type $name $w 0.15 [format %.3f $x] [format %.3f $y] viasrc 0 viadrn 0 viagate 0 \
+        nf 2 topc 0 botc 0 min_allc 0
+}
+
 # contact or via centred on (x, y)
 proc sa_cut {kind x y} {
     set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
@@ -54,11 +70,15 @@ proc sa_tap_layers {kind} {
 }
 
 # Tap strips stop 0.315 um short of the side edges, because their implant
-# must keep half the implant spacing from the mirrored neighbour's.
-proc sa_tap_rail {kind y} {
+# must keep half the implant spacing from the mirrored neighbour's. A gap
+# {x1 x2} leaves the tap out where a device reaches into the rail.
+proc sa_tap_rail {kind y {gap {}}} {
     lassign [sa_tap_layers $kind] diff contact
-    rect $diff 0.315 [expr {$y - 0.205}] 4.485 [expr {$y + 0.205}]
-    rect $contact 0.43 [expr {$y - 0.085}] 4.37 [expr {$y + 0.085}]
+    set pieces [list 0.315 {*}$gap 4.485]
+    foreach {x1 x2} $pieces {
+        rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+        rect $contact [expr {$x1 + 0.115}] [expr {$y - 0.085}] [expr {$x2 - 0.115}] [expr {$y + 0.085}]
+    }
     rect li 0.35 [expr {$y - 0.085}] 4.45 [expr {$y + 0.085}]
 }
 
@@ -102,8 +122,12 @@ proc draw_senseamp {} {
     set strip_middle [expr {$x_outer + 0.22}]
 
     # Delay chain and mode select, from the bottom. The input row faces the
-    # stack row across the input rails, and the stack row holds the upper
-    # device of each NAND2 stack, so it needs no tap of its own.
+    # stack row across the input rails. The stack row holds the upper device
+    # of the sen and chain1 NAND2 stacks and the mode inverter, whose source
+    # reaches the lower tap rail on li, so it needs no tap of its own. The
+    # replica NAND2 devices are 1.26 um wide, too tall to sit one in each of
+    # those rows, so both share one diffusion at the left of the foot row,
+    # which reaches down into the stack row.
     set y_tap_bottom 0.45
     set y_input_p 1.77
     set y_stack_n 2.95
@@ -124,6 +148,10 @@ proc draw_senseamp {} {
     set y_sen_replica 1.3
     set y_sae $y_input_gate
     set y_self_timed 2.79
+
+    # replica stack diffusion centre, 0.27 um under the lower tap, and its gate contacts
+    set y_replica [expr {$y_tap_low - 1.105}]
+    set y_replica_gate [expr {$y_replica - 0.905}]
 
     # set and reset NAND, output latch and latch rows, from the bottom
     set y_reset_p [expr {$y_late_p + 1.48}]
@@ -354,22 +382,29 @@ proc draw_senseamp {} {
     rect li 1.375 [expr {$y_chain_p + 0.2}] 1.545 $y_tap_chain
     rect li 3.725 [expr {$y_chain_p + 0.2}] 3.895 $y_tap_chain
 
-    # late PMOS: replica NAND2 mode input, sen driver replica input, third stage
+    # late PMOS: replica NAND2 mode input, sen driver replica input in two
+    # fingers with sen between them, third stage
     sa_fet pfet xrsq 0.42 0.15 $x_outer [expr {$y_late_p - 0.21}] botc 0
-    sa_fet pfet xc4q 0.84 0.15 2.18 [expr {$y_late_p - 0.42}] botc 0
-    sa_fet pfet xc3p 0.42 0.5 3.45 [expr {$y_late_p - 0.21}] botc 0
+    sa_fingers pfet xc4q 1.0 2.4 [expr {$y_late_p - 0.5}]
+    sa_fet pfet xc3p 0.42 0.5 3.85 [expr {$y_late_p - 0.21}] botc 0
     rect li [expr {$strip_outer - 0.085}] $y_tap_chain [expr {$strip_outer + 0.085}] [expr {$y_late_p - 0.2}]
-    rect li 1.875 $y_tap_chain 2.045 [expr {$y_late_p - 0.6}]
-    rect li 3.76 $y_tap_chain 3.93 [expr {$y_late_p - 0.2}]
+    foreach x {1.92 2.88} {
+        rect li [expr {$x - 0.085}] $y_tap_chain [expr {$x + 0.085}] [expr {$y_late_p - 0.9}]
+    }
+    rect li 4.16 $y_tap_chain 4.33 [expr {$y_late_p - 0.2}]
 
-    # delay chain vdd tap rail
-    sa_tap_rail n $y_tap_chain
+    # xc4q gates joined above the diffusion
+    rect poly 2.085 [expr {$y_late_p + 0.08}] 2.715 $y_late_gate
+    poly_contact 2.4 $y_late_gate
+
+    # delay chain vdd tap rail, left open where xc4q reaches into it
+    sa_tap_rail n $y_tap_chain {1.505 3.295}
     sa_stack 3.9 $y_tap_chain
 
     # replica_b from the replica NAND2 onto the sen driver gate
     rect li 0.815 [expr {$y_late_p - 0.15}] 1.185 [expr {$y_late_p + 0.02}]
     rect li 1.015 [expr {$y_late_p - 0.15}] 1.185 [expr {$y_late_gate + 0.085}]
-    rect li 1.015 [expr {$y_late_gate - 0.085}] 2.1 [expr {$y_late_gate + 0.085}]
+    rect li 1.015 [expr {$y_late_gate - 0.085}] 2.4 [expr {$y_late_gate + 0.085}]
 
     # sen out of the late row
     set y_late_mid [expr {$y_late_p - 0.64}]
@@ -418,7 +453,8 @@ proc draw_senseamp {} {
     sa_cut via1 3.3 $y_chain_p_low
     rect metal2 3.23 $y_chain_p_low 3.37 $y_late_gate
     sa_cut via1 3.3 $y_late_gate
-    sa_cut mcon 3.45 $y_late_gate
+    sa_cut mcon 3.85 $y_late_gate
+    rect metal1 3.3 [expr {$y_late_gate - 0.115}] 3.85 [expr {$y_late_gate + 0.115}]
 
     # chain1 onto the second-stage gates and the first-stage mode pull-up
     sa_cut mcon 3.7 $y_chain_n_gate
@@ -433,8 +469,9 @@ proc draw_senseamp {} {
     sa_cut via1 2.85 $y_chain_n_mid
     rect metal1 2.355 [expr {$y_chain_n_mid - 0.13}] 3.03 [expr {$y_chain_n_mid + 0.13}]
     set y_late_low [expr {$y_late_p - 0.21}]
-    sa_cut mcon 3.055 $y_late_low
+    sa_cut mcon 3.455 $y_late_low
     sa_cut via1 2.85 $y_late_low
+    rect metal1 2.85 [expr {$y_late_low - 0.115}] 3.455 [expr {$y_late_low + 0.115}]
     rect metal2 2.78 $y_input_gate 2.92 $y_late_low
 
     # self_timed_b onto the first-stage mode pull-up
@@ -448,20 +485,25 @@ proc draw_senseamp {} {
     sa_stack 1.32 $y_tap_low
     sa_stack 3.35 $y_tap_low
 
-    # foot row: mode inverter and the lower device of each NAND2 stack
-    sa_fet nfet xstn 0.42 0.15 $x_outer [expr {$y_foot_n + 0.21}] topc 0
-    sa_fet nfet xrsm 0.84 0.15 1.68 [expr {$y_foot_n + 0.42}] topc 0
+    # foot row: lower device of the sen and chain1 NAND2 stacks
     sa_fet nfet xc4m 0.84 0.15 3.12 [expr {$y_foot_n + 0.42}] topc 0
     sa_fet nfet xc1m 0.84 0.15 4.12 [expr {$y_foot_n + 0.42}] topc 0
-
-    # foot sources up to the tap rail
-    rect li [expr {$strip_middle - 0.085}] [expr {$y_foot_n + 0.2}] [expr {$strip_middle + 0.085}] $y_tap_low
-    foreach x {1.46 3.34 4.34} {
+    foreach x {3.34 4.34} {
         rect li [expr {$x - 0.085}] [expr {$y_foot_n + 0.6}] [expr {$x + 0.085}] $y_tap_low
     }
 
-    # stack row: upper device of each NAND2 stack
-    foreach {name x} {xrsn 1.88 xc4n 2.92 xc1n 3.92} {
+    # Replica NAND2 stack on one diffusion: vss, xrsm (self_timed), replica_m,
+    # xrsn (sen_replica), replica_b. Both gate contacts sit below it, each
+    # pushed 0.03 um outwards to keep the poly spacing between them.
+    sa_fingers nfet xrs 1.26 1.61 $y_replica
+    poly_contact 1.34 $y_replica_gate
+    poly_contact 1.88 $y_replica_gate
+    rect li 1.045 [expr {$y_replica + 0.6}] 1.215 $y_tap_low
+
+    # stack row: mode inverter, upper device of the sen and chain1 NAND2 stacks
+    sa_fet nfet xstn 0.42 0.15 $x_outer [expr {$y_stack_n + 0.21}] topc 0
+    rect li [expr {$strip_outer - 0.085}] [expr {$y_stack_n + 0.2}] [expr {$strip_outer + 0.085}] $y_tap_low
+    foreach {name x} {xc4n 2.92 xc1n 3.92} {
         sa_fet nfet $name 0.84 0.15 $x [expr {$y_stack_n + 0.42}] topc 0
     }
 
@@ -469,16 +511,18 @@ proc draw_senseamp {} {
     # sits 0.2 um off its lower device, so that its strip clears the lower gate
     # contact and lands on the lower device's drain.
     set y_riser_top [expr {$y_foot_n + 0.15}]
-    foreach {x_upper x_lower} {2.1 1.9 2.7 2.9 3.7 3.9} {
+    foreach {x_upper x_lower} {2.7 2.9 3.7 3.9} {
         rect li [expr {$x_upper - 0.085}] [expr {$y_stack_n + 0.8}] [expr {$x_upper + 0.085}] $y_riser_top
         rect li [expr {min($x_upper, $x_lower) - 0.085}] [expr {$y_foot_n - 0.02}] [expr {max($x_upper, $x_lower) + 0.085}] $y_riser_top
     }
 
-    # self_timed: input-row gate up to the foot-row gates, with the rail's stack on a stub
-    rect li [expr {$x_outer - 0.165}] [expr {$y_input_gate - 0.085}] [expr {$x_outer + 0.165}] [expr {$y_foot_gate + 0.085}]
-    rect li [expr {$x_outer - 0.165}] [expr {$y_foot_gate - 0.085}] 1.845 [expr {$y_foot_gate + 0.085}]
-    rect li [expr {$x_outer - 0.165}] [expr {$y_self_timed - 0.1}] 1.075 [expr {$y_self_timed + 0.1}]
-    sa_stack 0.95 $y_self_timed
+    # self_timed: input-row gate to the mode inverter gate, then across and up
+    # to the replica stack, with the rail's stack on the way
+    rect li [expr {$x_outer - 0.165}] [expr {$y_input_gate - 0.085}] [expr {$x_outer + 0.165}] [expr {$y_stack_gate + 0.085}]
+    rect li [expr {$x_outer - 0.165}] [expr {$y_stack_gate - 0.085}] 1.425 [expr {$y_stack_gate + 0.085}]
+    rect li 1.255 [expr {$y_stack_gate - 0.085}] 1.425 [expr {$y_replica_gate + 0.085}]
+    sa_stack 1.34 $y_self_timed
+    rect metal2 0.88 [expr {$y_self_timed - 0.13}] 1.47 [expr {$y_self_timed + 0.13}]
     rect metal2 0.88 $y_self_timed 1.02 $y_late_gate
     sa_cut via1 0.95 $y_late_gate
     sa_cut mcon $x_outer $y_late_gate
@@ -486,19 +530,19 @@ proc draw_senseamp {} {
     # self_timed_b from the mode inverter onto both first-stage mode gates
     set y_input_mid [expr {$y_input_p - 0.21}]
     set y_foot_mid [expr {$y_foot_n + 0.21}]
+    set y_mode_drain [expr {$y_stack_n + 0.27}]
     sa_cut mcon $strip_outer $y_input_mid
-    sa_cut mcon $strip_outer $y_foot_mid
+    sa_cut mcon $strip_middle $y_mode_drain
     rect metal1 [expr {$strip_outer - 0.07}] $y_input_mid [expr {$strip_outer + 0.07}] $y_foot_mid
+    rect metal1 [expr {$strip_outer - 0.07}] [expr {$y_mode_drain - 0.115}] $strip_middle [expr {$y_mode_drain + 0.115}]
     rect metal1 [expr {$strip_outer - 0.07}] [expr {$y_foot_mid - 0.13}] 4.19 [expr {$y_foot_mid + 0.13}]
     sa_cut mcon 4.12 $y_foot_gate
     rect metal1 4.05 $y_foot_gate 4.19 $y_foot_mid
     sa_cut via1 3.8 $y_foot_mid
     rect metal2 3.73 $y_foot_mid 3.87 $y_chain_p_gate
 
-    # replica_b from the stack row onto the sen driver foot gate, and up
-    set y_stack_high [expr {$y_stack_n + 0.65}]
-    sa_cut mcon 1.66 $y_stack_high
-    rect metal1 1.59 $y_stack_high 1.73 $y_foot_gate
+    # replica_b from the replica stack onto the sen driver foot gate, and up
+    sa_cut mcon 2.09 $y_foot_gate
     rect metal1 1.59 [expr {$y_foot_gate - 0.115}] 3.265 [expr {$y_foot_gate + 0.115}]
     sa_cut mcon 3.12 $y_foot_gate
     sa_cut via1 1.72 $y_foot_gate
@@ -513,18 +557,25 @@ proc draw_senseamp {} {
     }
 
     # input sources down to the bottom tap rail
-    foreach x {0.9 2.1 2.7 3.7} {
+    foreach x {0.9 1.66 2.7 3.7} {
         rect li [expr {$x - 0.085}] $y_tap_bottom [expr {$x + 0.085}] [expr {$y_input_p - 0.3}]
     }
 
-    # gate columns across to the stack row: sen_replica, chain3, sae
-    foreach x {1.88 2.92 3.92} {
+    # gate columns across to the stack row: chain3, sae, and sen_replica on to the replica stack
+    foreach x {2.92 3.92} {
         rect li [expr {$x - 0.165}] [expr {$y_input_gate - 0.085}] [expr {$x + 0.165}] [expr {$y_stack_gate + 0.085}]
     }
+    rect li 1.715 [expr {$y_input_gate - 0.085}] 2.045 [expr {$y_replica_gate + 0.085}]
+
+    # replica_b from the input row beside the sen_replica column, up to the replica stack
+    set y_replica_low [expr {$y_replica - 0.65}]
+    rect li 2.015 [expr {$y_input_p - 0.15}] 2.385 [expr {$y_input_p + 0.02}]
+    rect li 2.215 [expr {$y_input_p - 0.15}] 2.385 [expr {$y_replica_low + 0.17}]
+    rect li 2.005 $y_replica_low 2.385 [expr {$y_replica_low + 0.17}]
 
     # NAND2 outputs from the input row to the stack row, beside the gate
-    # columns: replica_b, sen, chain1
-    foreach {x_jog x_strip} {1.46 1.66 3.34 3.14 4.34 4.14} {
+    # columns: sen, chain1
+    foreach {x_jog x_strip} {3.34 3.14 4.34 4.14} {
         rect li [expr {$x_jog - 0.085}] [expr {$y_input_p - 0.15}] [expr {$x_jog + 0.085}] [expr {$y_stack_n + 0.15}]
         foreach y [list [expr {$y_input_p - 0.15}] [expr {$y_stack_n - 0.02}]] {
             rect li [expr {min($x_jog, $x_strip) - 0.085}] $y [expr {max($x_jog, $x_strip) + 0.085}] [expr {$y + 0.17}]

@@ -5,6 +5,8 @@
 # PMOS above, in the cell that is loaded. Inputs from the vss end of the stack:
 # a (NAND3 only), b, c. The first two share a diffusion 0.44 um apart and c
 # stands 1.00 um after b. Returns the x of each input pad and of the outputs.
+# An inverter NMOS wider than the NAND's pushes the gap and the PMOS up, and
+# its gates are then joined above its own diffusion.
 proc nand_row {x_b n_width p_widths height {driver {}}} {
     set three [expr {[llength $p_widths] == 3}]
     set x_a [expr {$x_b - 0.44}]
@@ -21,9 +23,11 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
     # 0.34 um from the NMOS.
     set n_bottom 0.20
     set n_top [expr {$n_bottom + $n_width}]
+    set gap_bottom [expr {$n_bottom + [tcl::mathfunc::max $n_width {*}[lrange $driver 0 0]]}]
     set p_tallest [tcl::mathfunc::max {*}$p_widths {*}[lrange $driver 1 1]]
-    set p_top [expr {$n_top + 0.66 + $p_tallest}]
+    set p_top [expr {$gap_bottom + 0.66 + $p_tallest}]
     set y_gate [expr {$n_top + 0.28}]
+    set y_drive_gate [expr {$gap_bottom + 0.28}]
     set y_rail [expr {$height - 0.26}]
     set n_centre [expr {$n_bottom + $n_width / 2.0}]
 
@@ -41,7 +45,7 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
     channel_fet pfet xpb $p_b 0.15 $x_b [expr {$p_top - $p_b / 2.0}]
     channel_fet pfet xpc $p_c 0.15 $x_c [expr {$p_top - $p_c / 2.0}]
 
-    rect nwell 0 [expr {$n_top + 0.34}] [expr {($driver eq "" ? $x_c : $x_drive2) + 0.545}] $height
+    rect nwell 0 [expr {$gap_bottom + 0.34}] [expr {($driver eq "" ? $x_c : $x_drive2) + 0.545}] $height
 
     # taps
     rect psd [expr {$x_tap - 0.095}] 0.30 [expr {$x_tap + 0.095}] 0.71
@@ -106,14 +110,15 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
         channel_fet nfet xdrn2 $n_drive 0.15 $x_drive2 $n_centre
         channel_fet pfet xdrp1 $p_drive 0.15 $x_drive $p_centre
         channel_fet pfet xdrp2 $p_drive 0.15 $x_drive2 $p_centre
-        poly_contact [expr {$x_drive - 0.30}] $y_gate
-        rect poly [expr {$x_drive - 0.30}] [expr {$y_gate - 0.165}] [expr {$x_drive2 + 0.075}] [expr {$y_gate + 0.165}]
-        rect li [expr {$x_out - 0.085}] [expr {$y_gate - 0.085}] [expr {$x_drive - 0.135}] [expr {$y_gate + 0.085}]
+        poly_contact [expr {$x_drive - 0.30}] $y_drive_gate
+        rect poly [expr {$x_drive - 0.30}] [expr {$y_drive_gate - 0.165}] [expr {$x_drive2 + 0.075}] [expr {$y_drive_gate + 0.165}]
+        rect li [expr {$x_out - 0.085}] [expr {$y_drive_gate - 0.085}] [expr {$x_drive - 0.135}] [expr {$y_drive_gate + 0.085}]
         set x_drain [expr {$x_drive + 0.22}]
         rect li [expr {$x_drain - 0.085}] [expr {$n_bottom + $n_drive - 0.02}] [expr {$x_drain + 0.085}] [expr {$p_top - $p_drive + 0.02}]
         lappend vdd_strips [expr {$x_drive - 0.22}] [expr {$x_drive2 + 0.22}]
         lappend vss_strips [expr {$x_drive - 0.22}] [expr {$x_drive2 + 0.22}]
         dict set pads drain $x_drain
+        dict set pads y_drain $n_centre
     }
     foreach x $vdd_strips {
         rect li [expr {$x - 0.085}] [expr {$p_top - 0.02}] [expr {$x + 0.085}] [expr {$height - 0.04}]

@@ -281,6 +281,24 @@ def sense_lag(waves, bench, vdd):
     return largest
 
 
+def wordline_to_replica(waves, bench, vdd):
+    """Read wordline at half swing to sen_replica at half swing, in ns, shortest over the self-timed reads."""
+    shortest = None
+    for cycle, operation, address, _ in stimulus.replay(bench):
+        if operation != "read" or not bench.cycles[cycle].self_timed:
+            continue
+        edge = stimulus.rising_edge(cycle)
+        replica = first_crossing(waves, "xmem.sen_replica", vdd / 2, edge, edge + stimulus.HALF_NS, 1)
+        if replica is None:
+            raise PostError(f"sen_replica does not rise through half swing in self-timed read cycle {cycle}")
+        lead = replica - _wordline_rise(waves, cycle, address, vdd, replica)
+        if shortest is None or lead < shortest:
+            shortest = lead
+    if shortest is None:
+        raise PostError(f"bench {bench.name} has no self-timed read")
+    return shortest
+
+
 def write_close_margin(waves, bench, vdd, mode=None):
     """The last column's local we falling through 90 % minus the written wordline falling through 10 %, in ns,
     smallest over the writes of the mode."""
@@ -399,6 +417,7 @@ def figures(bench_name, folder, vdd):
         found["weak_access_ns"] = access_time(waves, bench, vdd, 1, ordinary)
         found["replica_lag_ns"] = replica_lag(waves, bench, vdd)
         found["sense_lag_ns"] = sense_lag(waves, bench, vdd)
+        found["wl_replica_ns"] = wordline_to_replica(waves, bench, vdd)
         found["we_margin_ns"] = write_close_margin(waves, bench, vdd)
         found["self_timed_we_margin_ns"] = write_close_margin(waves, bench, vdd, 1)
     elif bench_name == "pattern":

@@ -281,10 +281,17 @@ def test_replica_lag_is_the_smallest_and_keeps_its_sign(tmp_path, lags, expected
     assert macro_post.figures("read_access", tmp_path, VDD)["replica_lag_ns"] == pytest.approx(expected, abs=2e-3)
 
 
-@pytest.mark.parametrize("lags, expected", [({5: 0.12, 6: 0.4, 7: 0.1}, 0.4), ({5: 0.9, 6: 0.1, 7: 0.1}, 0.9)])
+@pytest.mark.parametrize("lags, expected", [({5: 0.12, 6: 0.4, 7: 0.1}, 0.4), ({5: 0.6, 6: 0.1, 7: 0.1}, 0.6)])
 def test_sense_lag_is_the_largest(tmp_path, lags, expected):
     read_access_folder(tmp_path, sense_lags=lags)
     assert macro_post.figures("read_access", tmp_path, VDD)["sense_lag_ns"] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("leads, lags, expected", [({5: 0.7, 6: 0.5, 7: 0.6}, {5: 0.1, 6: 0.1, 7: 0.3}, 0.3),
+                                                   ({5: 0.9, 6: 0.8, 7: 0.6}, {5: 0.1, 6: 0.2, 7: 0.1}, 0.5)])
+def test_wordline_to_replica_is_the_shortest(tmp_path, leads, lags, expected):
+    read_access_folder(tmp_path, leads={**leads, 2: 0.7, 3: 0.7}, sense_lags=lags)
+    assert macro_post.figures("read_access", tmp_path, VDD)["wl_replica_ns"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_sen_replica_that_never_fires_fails(tmp_path):

@@ -1,37 +1,44 @@
 # sram16x16
 
-sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and one column is drawn in Magic and simulated, extracted, in all 16 places of the macro. The macro's main figure is read static noise margin.
+sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and one column and the replica column are drawn in Magic and simulated, extracted, in the macro (the column in all 16 places). The macro reads in two modes, chosen by its self_timed pin: timed by each sense amplifier's own delay chain, or self-timed by a replica bitline. The macro's main figure is read static noise margin.
 
 The bitcell comes from an iso-area sizing study that trades cell ratio against pull-up ratio and judges yield by cell sigma. The chosen cell has a 0.50 um pass gate, a 0.63 um pull-down and a 0.42 um pull-up (cell ratio 1.26, pull-up ratio 0.84). The study's footprint estimate was 3.17 um2 under dense rules, and the drawn cell, under ordinary logic rules, is 4.80 x 2.90 um (13.92 um2). Why these ratios suit this kit is in [doc/sizing_study.rst](doc/sizing_study.rst). Every other block is plain.
 
 ## Organisation
 
 ```
-   a[3:0]  wl_en                   pch_b   we   sae      din[15:0]
-     |       |                       |     |     |          |
- +---v-------v---+                   |     |     |          |
- | rowdec        | wl[15:0]  +-------v-----v-----v----------v----+
- |  predec x2    |---------->| column x16 (bit i of every word)  |
- |  wldrv x16    |           |  precharge  (pch_b)               |
- +---------------+           |  bitcell x16 on bl, blb           |
-                             |  wdrv       (we, din[i])          |
-                             |  senseamp   (sae, delay chain)    |
-                             +----------------+------------------+
-                                              v dout[i]
+   a[3:0]  wl_en                     pch_b   we   sae  self_timed  din[15:0]
+     |       |                         |     |     |       |          |
+ +---v-------v---+  wl[15:0]   +-------v-----v-----v-------v----------v--+
+ | rowdec        |------------>| column x16 (bit i of every word)        |
+ |  predec x2    |             |  precharge  (pch_b)                     |
+ |  wl_en NAND2  |             |  bitcell x16 on bl, blb                 |
+ |  wldrv x16    |             |  wdrv       (we, din[i])                |
+ +--+---------^--+             |  senseamp   (sae, delay chain, or       |
+    | en_row  | close_b        |              sen_replica when self-timed)
+ +--v---------+--+ sen_replica +-------------------+---------------------+
+ | replica       |------------------------------->  v dout[i]
+ |  wldrv copy, 6 replica cells and 10 dummies on rbl,
+ |  detector, sen_replica driver, close_b NAND3
+ +---------------+
 ```
 
 There is no column multiplexer, so a wordline selects a whole word. The clock phases (pch_b, wl_en, we, sae) come from the user, and each is buffered inside the block that uses it. The cells and precharge devices run from vdd_array, the rest from vdd.
+
+With self_timed low the macro is the specification's design: each sense amplifier fires its sense enable (sen) from sae through its own delay chain. With self_timed high a read is timed by the replica column. Its wordline driver, a copy of the decoder's, hangs on the decoder's en_row, so the replica wordline rises behind the same wl_en buffer as the read wordline. Six replica cells, each a bitcell with qb tied high, discharge the replica bitline (rbl) six times faster than a cell discharges a real bitline of the same load. Once rbl falls through the detector's trip point, sen_replica rises and drives the sense enable of all 16 sense amplifiers, and close_b falls and closes the wordlines through the NAND2 that is the first stage of the decoder's wl_en buffer. Writes are the same in both modes. self_timed may change only while the clock is low.
 
 | Block | File | Contents |
 |---|---|---|
 | bitcell | cells/bitcell.spice | 6T cell, q and qb brought out as ports for the benches |
 | precharge | cells/precharge.spice | pch_b buffer, two precharge PMOS and an equaliser on vdd_array |
 | wdrv | cells/wdrv.spice | we buffer, din inverter, NMOS pull-down stacks |
-| senseamp | cells/senseamp.spice | PMOS isolation, latch with NMOS tail, sae-to-sen delay chain, sen-gated NAND output latch, dout driver |
+| senseamp | cells/senseamp.spice | PMOS isolation, latch with NMOS tail, sae-to-sen delay chain held idle in self-timed mode, sen taken from the chain or from sen_replica, sen-gated NAND output latch, dout driver |
 | predec, wldrv | cells/predec.spice, cells/wldrv.spice | 2-to-4 predecoder, NAND3 and wordline driver |
-| rowdec | cells/rowdec.spice | level above the predecoders and drivers, with estimated wire capacitance (the decoder is not drawn) |
+| rowdec | cells/rowdec.spice | level above the predecoders and drivers, with the wl_en buffer whose first stage is a NAND2 of wl_en and close_b, en_row brought out, and estimated wire capacitance (the decoder is not drawn) |
+| replica | cells/replica.spice | replica wordline driver and its load, 6 replica cells and 10 dummy cells on rbl with a real column's precharge, write driver and sense amplifier (all idle), the detector, the sen_replica driver and the close_b NAND3 |
 | column, sram16x16 | cells/column.spice, cells/sram16x16.spice | levels above, typed out by sram/netlists.py (`python3 -m sram.netlists --out cells`); the sign-off holds them equal to a fresh type-out |
 | column layout | layout/column.tcl, with layout/bitcell.tcl, precharge.tcl, wdrv.tcl, senseamp.tcl and lib.tcl | Magic Tcl that draws the column from the kit's device generators (`make layout`, GDS in build/gds) |
+| replica layout | layout/replica.tcl, with layout/replica_logic.tcl and wldrv.tcl | the replica column, drawn in the same manner from the column's blocks and its own logic block, with the wordline driver at the bitcell's row pitch |
 | margin model | sram/model.py, sram/model_bench.py | response surfaces of both read lobes and both write trip points over the six threshold deviations, fitted at each corner and checked on the transistors (the model bench) |
 | self-test | rtl/mbist.sv, with tb/ and flow/mbist/ | March C- controller, its behavioural array and benches (Icarus), and its run through the stock OpenROAD flow on sky130hd |
 
@@ -46,6 +53,7 @@ A cycle is 20 ns, with the clock high for the access half. Times are from the ri
 | sae | high 0.3 to 10 ns | low |
 | we | low | high 0.3 to 8.5 ns |
 | a, din | stable from 15 ns of the previous cycle through the access half | same |
+| self_timed | changes only while the clock is low, and holds through the access half | same |
 
 The decoder is static and gated by wl_en, and the macro has no input register. Address and data must not change while the clock is high. dout takes the read word while sen is high and holds it through the next precharge and through write cycles.
 
