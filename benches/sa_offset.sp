@@ -17,7 +17,8 @@ cblb blb 0 40f
 vsae sae_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
 rsae sae_src sae 1k
 
-xsa bl blb sae dout vdd vss senseamp
+* chain mode: the offset is the latch's, whichever mode fires sen
+xsa bl blb sae vss vss dout vdd vss senseamp
 
 * next stage: minimum inverter and wire
 xlp load dout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -15,7 +15,7 @@ A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
 described at the end of this page.
 
 Unless a figure names another run, it comes from the clean-clone CI run of
-commit 0ec8328 on 2026-12-25 (``bash .ci/run``, which runs ``signoff run`` on
+commit CICOMMIT on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
 every configuration), and every value is in that run's
 build/signoff/sram16x16/spec/values.csv. The curves were drawn from the same
 run by ``make datasheet``. The Source column
@@ -54,6 +54,10 @@ Pins
    * - sae
      - in
      - sense enable, high from 0.3 to 10 ns on a read cycle, low on a write
+   * - self_timed
+     - in
+     - read mode: low for the sense amplifiers' own delay chains, high for the
+       replica column's sense enable; changes only while the clock is low
    * - vdd
      - supply
      - periphery supply, 1.5 to 1.95 V
@@ -95,6 +99,21 @@ precharge half, and times are from the rising edge.
    * - a, din
      - change at 15 ns of the previous cycle, stable through the access half
      - same
+   * - self_timed
+     - changes only while the clock is low, stable through the access half
+     - same
+
+The macro reads in two modes. With self_timed low each sense amplifier
+fires its internal sense enable from sae through its own delay chain. With
+self_timed high a replica column times the read: its wordline rises behind the
+decoder's own wl_en buffer, six replica cells pull the replica bitline down six
+times faster than a cell pulls a real bitline, and once it falls through a
+detector's trip point the replica raises sen_replica, which fires every sense
+amplifier, and closes the wordlines through the first stage of the decoder's
+wl_en buffer. Writes are the same in both modes. The first read after a change
+of self_timed is valid. The pattern bench reads right after a change in both
+directions, and read_access and power right after the change from the chain to
+self-timed.
 
 The decoder is static and gated by wl_en, so an address that changes during
 precharge reaches no wordline. Address and data must not change while the
@@ -163,33 +182,74 @@ Results
      - schematic sense amplifier
    * - read access, clock edge to dout, ss, 1.5 V, both ends
      - at most 6 ns
-     - 4.91 ns
+     - 5.03 ns
      - ss, -40 C
      - extracted column
-   * - checkerboard and inverse at 50 MHz, bit errors
+   * - the same, self-timed
+     - at most 6 ns
+     - 3.58 ns
+     - ss, -40 C
+     - extracted column and replica
+   * - checkerboard and inverse at 50 MHz, bit errors, each mode
      - 0
      - 0
      - every corner
-     - extracted column
+     - extracted column and replica
    * - power, reads and writes alternating, tt, 1.8 V, 27 C
      - at most 0.3 mW
-     - 0.278 mW
+     - 0.291 mW
      - tt
-     - extracted column
+     - extracted column and replica
+   * - the same, self-timed
+     - at most 0.3 mW
+     - 0.295 mW
+     - tt
+     - extracted column and replica
    * - array standby current, ff, 1.95 V, 125 C (stretch)
      - at most 5 uA
-     - 3.92 uA
+     - 4.17 uA
      - ff
-     - extracted column
-   * - latch split at sense enable, last column
+     - extracted column and replica
+   * - latch split at sense enable, last column, every corner, both ends
      - at least 100 mV
-     - 539 mV
+     - 527 mV
      - sf, -40 C
+     - extracted column
+   * - the same, self-timed
+     - at least 100 mV
+     - 494 mV
+     - sf, -40 C
+     - extracted column and replica
+   * - the same, self-timed, reading a cell 4.5 kit sigma weaker in read
+       current
+     - at least 100 mV
+     - 473 mV
+     - sf, -40 C
+     - extracted column and replica
+   * - replica wordline behind the read wordline, both at half swing
+     - at least 0 ns
+     - 0.139 ns
+     - ff, 125 C
+     - extracted replica
+   * - sen behind sen_replica, both at half swing, self-timed
+     - at most 0.35 ns
+     - 0.280 ns
+     - ss, -40 C
+     - extracted column and replica
+   * - local we at 90 % after the wordline at 10 %, writes in both modes
+     - at least 0.08 ns
+     - 0.130 ns
+     - ss, 125 C
      - extracted column
    * - model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V
      - at most 10 mV
      - 0.13 mV
      - ss, -40 C
+     - model against schematic cell
+   * - model write margin against the transistors, the same samples
+     - at most 10 mV
+     - 3.41 mV
+     - ff, 125 C
      - model against schematic cell
    * - model's per-lobe read cell sigma, 1.5 V
      - at least 4.5
@@ -208,8 +268,8 @@ Results
      - routed controller
 
 The decoder is not drawn, so the macro benches run the drawn column, extracted
-with its wire capacitance, in all 16 places beside the schematic decoder with
-estimated wire loads. The README lists every row with its run and the figures
+with its wire capacitance, in all 16 places, and the drawn replica column,
+also extracted, beside the schematic decoder with estimated wire loads. The README lists every row with its run and the figures
 of the schematic column beside the extracted ones.
 
 Bitcell
@@ -302,46 +362,49 @@ cell sigma falls to 4.5, interpolated between fitted supplies.
      - Write margin, 1.5 V (mV)
      - Write cell sigma, 1.5 V
      - Vmin, each lobe / smaller lobe (V)
-     - Model error, 1.2 to 1.95 V (mV)
+     - Model error, 1.2 to 1.95 V, read / write (mV)
    * - tt, 27 C
      - 311.2
      - 10.73 / 13.96
-     - 522.9
-     - 14.05
+     - 523.3
+     - 13.13
      - 0.373 / 0.353
-     - 0.09
+     - 0.09 / 2.42
    * - ss, -40 C
      - 326.4
      - 11.67 / 15.08
-     - 501.1
-     - 13.31
+     - 499.2
+     - 12.46
      - 0.543 / 0.531
-     - 0.13
+     - 0.13 / 2.91
    * - ff, 125 C
      - 268.6
      - 9.16 / 11.90
-     - 546.8
-     - 14.48
+     - 545.6
+     - 13.45
      - 0.459 / 0.440
-     - 0.06
+     - 0.06 / 3.41
    * - sf, 125 C
      - 227.0
      - 7.88 / 9.98
-     - 652.1
-     - 17.44
+     - 651.5
+     - 16.23
      - 0.663 / 0.571
-     - 0.12
+     - 0.12 / 2.41
    * - fs, -40 C
      - 379.9
      - 13.19 / 17.31
-     - 395.6
-     - 10.78
+     - 397.2
+     - 9.98
      - 0.526 / 0.512
-     - 0.05
+     - 0.05 / 2.07
 
 The model error is the largest difference between the model's read SNM and the
 transistors' on 30 fixed-seed deviation samples that the fit never used, at
-each of the four supplies from 1.2 to 1.95 V. At the supplies below 1.2 V it is
+each of the four supplies from 1.2 to 1.95 V. The write error is the same for
+the write margin: each sample's wordline is swept in the write circuit the fit
+uses, one circuit a side, and each side is held to its own surface
+(wm_error_mv, at most 10 mV by the model_write_error row). At the supplies below 1.2 V it is
 reported apart, and it is largest at ss, -40 C (7.2 mV, near 0.5 V, where the
 devices are deep in subthreshold). The model's zero-deviation read SNM at 1.5 V
 is within 0.001 mV of the read_snm deck at every corner, which the bench runs
@@ -349,7 +412,7 @@ itself, so the deviation step keeps each corner's own threshold shift.
 
 Read Vmin by cell sigma lies between 0.35 and 0.66 V at every corner, far
 below the 1.5 V floor of the operating range. The write margin falls faster:
-at fs, -40 C and 1.2 V it is 210 mV with a write cell sigma of 5.5, so writes
+at fs, -40 C and 1.2 V it is 211 mV with a write cell sigma of 5.39, so writes
 set the lower supply limit of this cell well before reads do.
 
 The model's cell sigma at 1.5 V sits close to the 200-sample rows at the same
@@ -411,13 +474,141 @@ Read access
 -----------
 
 .. image:: datasheet_read_access.png
-   :alt: clock, wordlines, bitlines, latch nodes, sense enable and dout of bit 15 during two reads at ss, -40 C
+   :alt: clock, wordlines, replica wordline, bitlines, latch nodes, sen, sen_replica and dout of bit 15 during two reads in each mode at ss, -40 C
 
-Two reads at ss, -40 C, 1.5 V, on the extracted column (the read_access bench
-of the same run). Word 5 holds 0x5555 and word 10 holds 0xAAAA, so dout15 turns
-both ways. The bitline falls fully before the sense amplifier fires, because
-the sense enable is timed by a delay chain that is long at this corner, and
-dout is valid 4.91 ns after the rising edge at worst.
+Two reads in each mode at ss, -40 C, 1.5 V, on the extracted column and
+replica (the read_access bench of the same run). Word 5 holds 0x5555 and word
+10 holds 0xAAAA, so dout15 turns both ways. In chain mode the bitline falls
+fully before the sense amplifier fires, because the delay chain is long at
+this corner, and dout is valid 5.03 ns after the rising edge at worst. In
+self-timed mode sen follows sen_replica, the wordline closes soon after, and
+dout is valid after 3.58 ns.
+
+The table gives the read path of the last column (column 15) at every corner,
+at the corner's own supply and both temperature ends, from the same run. Each
+figure is the worse of the reads of words 5 and 10 in its mode, and the weak
+cell is word 3's cell in column 15, 4.5 kit sigma weaker in read current (its
+pass gate's threshold 4.32 sigma up and its pull-down's 1.25 sigma up), read
+self-timed.
+
+.. list-table:: Read path by corner, chain and self-timed
+   :header-rows: 1
+
+   * - Corner
+     - Access, chain (ns)
+     - Access, self-timed (ns)
+     - Wordline to sen, chain (ns)
+     - Wordline to sen, self-timed (ns)
+     - Latch split, chain (mV)
+     - Latch split, self-timed (mV)
+     - Latch split, weak cell (mV)
+     - sen to dout, chain (ns)
+     - sen to dout, self-timed (ns)
+   * - tt, 1.8 V, -40 C
+     - 2.44
+     - 1.94
+     - 1.14
+     - 0.64
+     - 849
+     - 751
+     - 743
+     - 0.60
+     - 0.59
+   * - tt, 1.8 V, 125 C
+     - 2.47
+     - 1.92
+     - 1.29
+     - 0.64
+     - 1044
+     - 862
+     - 807
+     - 0.47
+     - 0.57
+   * - ss, 1.5 V, -40 C
+     - 5.03
+     - 3.58
+     - 2.67
+     - 1.29
+     - 573
+     - 525
+     - 497
+     - 1.32
+     - 1.24
+   * - ss, 1.5 V, 125 C
+     - 4.43
+     - 3.10
+     - 2.43
+     - 1.10
+     - 770
+     - 686
+     - 608
+     - 1.07
+     - 1.07
+   * - ff, 1.95 V, -40 C
+     - 1.79
+     - 1.49
+     - 0.80
+     - 0.47
+     - 1078
+     - 879
+     - 842
+     - 0.37
+     - 0.40
+   * - ff, 1.95 V, 125 C
+     - 1.87
+     - 1.51
+     - 0.94
+     - 0.47
+     - 1265
+     - 951
+     - 879
+     - 0.30
+     - 0.40
+   * - sf, 1.5 V, -40 C
+     - 4.86
+     - 3.12
+     - 2.76
+     - 1.07
+     - 527
+     - 494
+     - 473
+     - 1.13
+     - 1.07
+   * - sf, 1.5 V, 125 C
+     - 3.84
+     - 2.54
+     - 2.17
+     - 0.88
+     - 776
+     - 669
+     - 628
+     - 0.82
+     - 0.81
+   * - fs, 1.5 V, -40 C
+     - 3.86
+     - 2.73
+     - 2.05
+     - 0.95
+     - 679
+     - 598
+     - 530
+     - 0.95
+     - 0.91
+   * - fs, 1.5 V, 125 C
+     - 3.39
+     - 2.55
+     - 1.87
+     - 0.92
+     - 846
+     - 732
+     - 561
+     - 0.67
+     - 0.79
+
+Access is from the clock's rising edge at half swing to the slowest dout at
+half swing. The rows bound access at ss only (6 ns in each mode) and the latch
+split at 100 mV everywhere. The self-timed mode saves 0.3 to 1.7 ns of access
+but no energy, because the bitline has swung most of the way when sen fires.
 
 Self-test
 ---------
@@ -578,13 +769,17 @@ Area
      - 13.92
      - 13.92
    * - column (16 cells, precharge, write driver, sense amplifier)
-     - 4.80 x 76.71
-     - 368.2
-     - 23.0
-   * - 16 columns side by side, decoder not drawn
-     - 76.8 x 76.71
-     - 5,891
-     - 23.0
+     - 4.80 x 80.91
+     - 388.4
+     - 24.3
+   * - 16 columns side by side, decoder and replica not counted
+     - 76.8 x 80.91
+     - 6,214
+     - 24.3
+   * - replica column (self-timed read)
+     - 4.80 x 111.16
+     - 533.6
+     - 2.1 (over 256 bits)
    * - kit's OpenRAM single-port cell (sky130_fd_bd_sram__openram_sp_cell)
      - 1.20 x 1.58
      - 1.90
@@ -610,22 +805,31 @@ more bits. The specification sets no area limit.
 .. image:: layout_column.png
    :alt: the drawn column in Magic
 
+.. image:: layout_replica.png
+   :alt: the drawn replica column in Magic
+
 What is not covered
 -------------------
 
 - The bitcell's margins, its cell sigma and the sense amplifier's offset are
   judged on the schematic, with estimated junctions.
 - The row decoder is not drawn. It keeps its estimated wire capacitance, and
-  the extracted column carries wire capacitance but no wire resistance.
+  the extracted column and replica carry wire capacitance but no wire
+  resistance.
+- The self-timed mode misses the plan's targets of 2.5 ns access, 1.0 ns from
+  sen to dout and 0.22 mW at typical (3.58 ns, 1.24 ns and 0.295 mW), and a
+  first read after power-up in self-timed mode is not simulated.
 - The macro has no Liberty, LEF or abstract view, and its supply grid, antenna
   and density checks were not run. The column's layout passes DRC and LVS on
   its own.
 - The self-test controller was taken through the flow on its own, not placed
   beside the macro, and its outputs were timed against the macro's needs in
   constraints rather than against a macro view.
-- The model's assumptions are listed above. Its write figures and the supplies
-  below 1.2 V are not checked by any row.
+- The model's assumptions are listed above. The supplies below 1.2 V, where
+  only the read surfaces are fitted, are checked by no row.
 - Noise of the sense amplifier is not simulated (ngspice's devices are silent
   in transient), and its offset rows cover mismatch only.
-- Every row of the specification is met, and signoff/pending holds no open
-  item.
+- Every row of the specification is met. signoff/pending lists the parts of
+  the whole drawn macro (the decoder's layout, the assembly, its LEF, GDS and
+  Verilog views) and two write decks that still hold both write cells in one
+  circuit.

@@ -333,40 +333,50 @@ Read path tracking
 ------------------
 
 A read raises wl_en and sae together, 0.3 ns after the clock edge, and the
-decoder turns wl_en into the word's wordline. Each sense amplifier makes its
-own sense enable (sen) from sae through its delay chain, which is timed by PMOS
-pull-ups and does not follow the cell. So the time that the cell has to split
-the bitlines before sen, and with it the split that the latch sees, moves with
-the corner. We track it on the last column (column 15, farthest from the
-decoder) with three figures of the read_access bench, each the worse of the
-reads of word 5 and word 10:
+decoder turns wl_en into the word's wordline. In chain mode each sense
+amplifier makes its own sense enable (sen) from sae through its delay chain,
+which is timed by PMOS pull-ups and does not follow the cell. So the time that
+the cell has to split the bitlines before sen, and with it the split that the
+latch sees, moves with the corner. In self-timed mode sen follows sen_replica,
+which the replica column fires once its own bitline has fallen, so it follows
+the cell's NMOS. We track both on the last column (column 15, farthest from the
+decoder) with these figures of the read_access bench, each the worse of the
+reads of word 5 and word 10 in its mode:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - What it measures
-   * - t_wl_sen_ns
+   * - t_wl_sen_ns, self_timed_wl_sen_ns
      - read wordline (xmem.wl5, xmem.wl10) at half swing to sen at half swing
-   * - bl_split_mv
+   * - wl_replica_ns
+     - read wordline at half swing to sen_replica at half swing
+   * - bl_split_mv, self_timed_bl_split_mv
      - bl minus blb at sen's half swing, positive for a right read
-   * - split_mv
+   * - split_mv, self_timed_split_mv
      - sl minus slb, the latch nodes behind the isolation devices, at the same time
+   * - weak_split_mv
+     - the same for the weak cell of word 3 (4.5 kit sigma weaker in read current)
+   * - sense_lag_ns
+     - sen_replica at half swing to the last column's sen at half swing
 
-By the time sen fires, the low bitline has fallen most of the way to ground,
-so a read swings a bitline fully, as a write does, and the read energy follows
-from that full swing rather than from a small sensing swing. The latch split
-is the margin that the latch_split row holds at every corner, and the Corner
-crossings document records it at supply and temperature crossings outside the
+In chain mode the low bitline has fallen most of the way to ground by the time
+sen fires, so a read swings a bitline fully, as a write does. In self-timed
+mode sen comes 0.47 to 1.29 ns after the wordline, 0.95 to 1.69 ns earlier than
+the chain's at the 1.5 V corners, but the bitline has still swung most of the way, so the
+read energy is about that of a full swing in both modes. The latch splits are
+the margins that the latch_split, self_timed_latch_split and
+weak_cell_latch_split rows hold at every corner, and the Corner crossings
+document records the chain's at supply and temperature crossings outside the
 sign-off corners.
 
-The figures below come from the macro with the drawn column, extracted, in all
-16 places (``signoff sim signoff/sram16x16.toml read_access --corner
-tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 --out build/runs/tracking_extracted -j
-4``, 2026-12-25), at each corner's own supply. Beside each figure, in
-parentheses, is the same run on the schematic column with its estimated wire
-loads (the same command with ``--out build/runs/tracking_schematic``, before the
-column was drawn).
+The figures below come from the macro with the drawn column and replica
+column, extracted, the column in all 16 places, at each corner's own supply
+(the read_access runs of the sign-off run named in the README, whose folders
+are build/signoff/sram16x16/spec/read_access). sen_replica comes closest to the
+wordline at ff, 1.95 V, -40 C (0.368 ns, against 0.371 ns at 125 C), so the
+self-timed mismatch rows run there.
 
 .. list-table::
    :header-rows: 1
@@ -375,76 +385,124 @@ column was drawn).
      - Supply (V)
      - Temperature (C)
      - t_wl_sen_ns
-     - bl_split_mv
      - split_mv
+     - self_timed_wl_sen_ns
+     - wl_replica_ns
+     - self_timed_bl_split_mv
+     - self_timed_split_mv
+     - weak_split_mv
+     - sense_lag_ns
    * - tt
      - 1.8
      - -40
-     - 1.10 (0.46)
-     - 1802 (1345)
-     - 862 (738)
+     - 1.14
+     - 849
+     - 0.64
+     - 0.51
+     - 1793
+     - 751
+     - 743
+     - 0.14
    * - tt
      - 1.8
      - 125
-     - 1.22 (0.56)
-     - 1805 (1285)
-     - 1055 (813)
+     - 1.29
+     - 1044
+     - 0.64
+     - 0.51
+     - 1664
+     - 862
+     - 807
+     - 0.14
    * - ss
      - 1.5
      - -40
-     - 2.61 (1.15)
-     - 1511 (1434)
-     - 565 (533)
+     - 2.67
+     - 573
+     - 1.29
+     - 1.02
+     - 1504
+     - 525
+     - 497
+     - 0.28
    * - ss
      - 1.5
      - 125
-     - 2.34 (1.14)
-     - 1515 (1275)
-     - 763 (722)
+     - 2.43
+     - 770
+     - 1.10
+     - 0.87
+     - 1420
+     - 686
+     - 608
+     - 0.23
    * - ff
      - 1.95
      - -40
-     - 0.75 (0.30)
-     - 1937 (1251)
-     - 1063 (713)
+     - 0.80
+     - 1078
+     - 0.47
+     - 0.37
+     - 1921
+     - 879
+     - 842
+     - 0.10
    * - ff
      - 1.95
      - 125
-     - 0.88 (0.39)
-     - 1942 (1259)
-     - 1232 (918)
+     - 0.94
+     - 1265
+     - 0.47
+     - 0.37
+     - 1768
+     - 951
+     - 879
+     - 0.10
    * - sf
      - 1.5
      - -40
-     - 2.71 (1.20)
-     - 1509 (1509)
-     - 539 (534)
+     - 2.76
+     - 527
+     - 1.07
+     - 0.83
+     - 1505
+     - 494
+     - 473
+     - 0.24
    * - sf
      - 1.5
      - 125
-     - 2.09 (0.99)
-     - 1510 (1431)
-     - 777 (761)
+     - 2.17
+     - 776
+     - 0.88
+     - 0.69
+     - 1470
+     - 669
+     - 628
+     - 0.19
    * - fs
      - 1.5
      - -40
-     - 2.00 (0.90)
-     - 1509 (1270)
-     - 681 (649)
+     - 2.05
+     - 679
+     - 0.95
+     - 0.74
+     - 1472
+     - 598
+     - 530
+     - 0.21
    * - fs
      - 1.5
      - 125
-     - 1.79 (0.85)
-     - 1510 (1003)
-     - 841 (653)
+     - 1.87
+     - 846
+     - 0.92
+     - 0.72
+     - 1296
+     - 732
+     - 561
+     - 0.20
 
-The drawn sense amplifier's chain is slower than the schematic's, because its
-sen, chain2 and chain3 nets carry 11 fF of wire (see Layout above), so sen now
-comes 0.75 to 2.71 ns after the wordline instead of 0.30 to 1.20 ns, and both
-bitlines and latch split grow with it. Sen still comes closest to the wordline
-at ff, 1.95 V, -40 C, where the latch split is 1063 mV. The smallest latch
-splits, 539 to 565 mV at 1.5 V and -40 C (ss and sf), are the level that the
-PMOS isolation device passes to the latch nodes while the bitline is nearly at
-ground, not a timing limit. The mismatch rows latch_split_mismatch and
-read_access_mismatch hold the split and the access time at ff and fs, 1.95 V,
--40 C, where timing matters most, in every sign-off run.
+The chain's figures moved little from the landing before the self-timed mode
+(t_wl_sen_ns 2.61 to 2.67 ns and split_mv 565 to 573 mV at ss, -40 C), since
+the chain is the same and only its first and last stages became NAND2 gates.

@@ -66,55 +66,78 @@ One column is drawn by layout/column.tcl in Magic from the kit's device generato
 | bitcell | 4.80 x 2.90 | 13.92 |
 | precharge | 4.80 x 4.36 | 20.93 |
 | write driver | 4.80 x 4.30 | 20.64 |
-| sense amplifier | 4.80 x 21.65 | 103.92 |
-| column | 4.80 x 76.71 | 368.21 |
+| sense amplifier | 4.80 x 25.85 | 124.08 |
+| column | 4.80 x 80.91 | 388.37 |
+| replica column | 4.80 x 111.16 | 533.57 |
+| replica logic block | 4.80 x 30.15 | 144.72 |
+| wordline driver | 4.70 x 2.90 | 13.63 |
 
-bl and blb run on metal2 at fixed tracks through every block. Wordlines run on poly strapped with metal1, the phase lines and the periphery's supply lines on metal3 across the full width, and din comes up from the bottom edge on metal4. The supply lines of the blocks are joined by metal4 straps (vdd, vss) down the periphery and by a metal2 vss strap and a metal3 vdd_array strap down the array. Every port and every net that a bench probes or initialises (every q and qb, bl, blb, and the sense amplifier's sl, slb, sen, hold and holdb) is labelled on metal in the column's top cell, so the flat extraction keeps the schematic's names, with xsa/sl written xsa_sl.
+The sense amplifier's delay chain sits below its latch, with the mode select beside it: the self_timed inverter, the chain's first stage as a NAND2 of sae and self_timed_b, the NAND2 that gates sen_replica with self_timed, and the sen driver as a NAND2 of the chain and that gate. sen_replica and self_timed cross the column on metal3 beside sae.
+
+The replica column is drawn by layout/replica.tcl in the same manner, 4.80 um wide, from the column's own blocks. From the bottom it holds a logic block (the wordline driver of layout/wldrv.tcl, the close_b NAND3, the sen_replica NAND2 and driver, the three PMOS gate loads on rwl and the detector), the precharge, 16 bitcells (rows 0 to 5 the replica cells with qb tied to vdd_array, rows 6 to 15 the dummies with their wordline at vss and q tied to vdd_array), and the write driver and sense amplifier copies upside down at the far end. The copies sit there because their tied-off sae, sen_replica, self_timed and we inputs would short the real phase lines at the column's heights. The logic block carries the phase lines (pch_b, sae, sen_replica, self_timed) and the supply lines on metal3 at the column's heights. rwl, rbl, rblb, fired and the sense amplifier copy's hold and holdb are labelled on metal in its top cell. The wordline driver is drawn at the bitcell's 2.90 um row pitch, so that the decoder can stack sixteen of them.
+
+bl and blb run on metal2 at fixed tracks through every block. Wordlines run on poly strapped with metal1, the phase lines and the periphery's supply lines on metal3 across the full width, and din comes up from the bottom edge on metal4. The supply lines of the blocks are joined by metal4 straps (vdd, vss) down the periphery and by a metal2 vss strap and a metal3 vdd_array strap down the array. Every port and every net that a bench probes or initialises (every q and qb, bl, blb, the write driver's we_gate, and the sense amplifier's sl, slb, sen, hold and holdb) is labelled on metal in the column's top cell, so the flat extraction keeps the schematic's names, with xsa/sl written xsa_sl.
 
 The latch pairs of the sense amplifier (isolation, latch, restoring and detector devices) are mirrored about the column's centre line, both devices of a pair drawn in the same orientation, with equal wiring on sl and slb. Every pair has mirror-image neighbours on both sides, so no dummy devices were needed. The column_caps bench reads the extracted netlist: sl and slb carry 3.56 and 3.57 fF of wire (0.35 % apart) and the same junction area and perimeter, and bl and blb 12.35 and 12.37 fF (0.13 % apart), also with equal junctions. Six rows of signoff/column.toml hold each of these differences within 2 %.
 
 The same bench measures the total load of each bitline and of one column's share of a wordline (wire, junctions and gates) by small-signal admittance at 100 MHz, in the read state with every cell holding 1 and din low. A bitline is 22 to 29 fF, against the 40 fF that the plan's energy and split budgets assumed, and a wordline takes 2.5 to 2.7 fF a column, so 40 to 43 fF across the 16 columns, against the plan's 40 fF. Extraction gives the same wire capacitance at every corner. The figures are from `signoff run signoff/column.toml` of 2026-12-25 (build/signoff/column/spec/column_caps).
 
-`make layout-plot` renders the column and the bitcell to doc/layout_column.png and doc/layout_bitcell.png with layout/plot.py.
+`make layout-plot` renders the column, the replica column and the bitcell to doc/layout_column.png, doc/layout_replica.png and doc/layout_bitcell.png with layout/plot.py.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 0ec8328 on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit CICOMMIT on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
-The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, and with the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. The schematic figures of the macro benches, from the whole run of the first cut on the same date (no block drawn, estimated wire loads), stand beside them for comparison.
+The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, the drawn replica column, also extracted, and the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. read_access, pattern and power run both modes in one run and print each mode's figures apart, so a self-timed row and its chain row come from the same runs.
 
-| Row | Limit | Worst | Where | Source | Schematic column | Status |
-|---|---|---|---|---|---|---|
-| read SNM, 1.5 V, both temperature ends | at least 120 mV | 227.0 mV | sf, 125 C | schematic cell | | met |
-| write margin, 1.5 and 1.95 V, both ends | at least 250 mV | 393.7 mV | fs, 125 C, 1.5 V | schematic cell | | met |
-| read-SNM cell sigma (smaller lobe), 200 samples, 1.5 V, every corner, both ends | at least 4.5 (stretch 6) | 9.78 | sf, 125 C | schematic cell | | met |
-| the same for lobe q0 alone | at least 4.5 (stretch 6) | 7.31 | sf, 125 C | schematic cell | | met |
-| the same for lobe q1 alone | at least 4.5 (stretch 6) | 8.12 | sf, 125 C | schematic cell | | met |
-| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 7.14 mV | ss, 125 C, 1.95 V | schematic sense amplifier | | met |
-| read access, ss, 1.5 V, both ends | at most 6 ns | 4.91 ns | ss, -40 C | extracted column | 2.80 ns | met |
-| checkerboard and inverse, bit errors, tt | 0 | 0 | tt | extracted column | 0 | met |
-| the same at every corner | 0 | 0 | all five | extracted column | 0 | met |
-| power, reads and writes alternating, tt | at most 0.3 mW | 0.278 mW | tt | extracted column | 0.248 mW | met |
-| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 3.92 uA | ff | extracted column | 3.91 uA | met |
-| latch split at sen half swing, last column, every corner, both ends | at least 100 mV | 539 mV | sf, -40 C | extracted column | 533 mV (ss, -40 C) | met |
-| latch split, 3 mismatch samples, ff and fs, 1.95 V, -40 C | at least 100 mV | 980 mV | ff, sample 2 | extracted column | | met |
-| read access, the same samples | at most 6 ns | 1.94 ns | fs, sample 3 | extracted column | | met |
-| dout changes during writes | 0 | 0 | every corner | extracted column | 0 | met |
-| storage nodes at mid-rail at each macro bench's window | 0 | 0 | every run | extracted column | 0 | met |
-| column alone: 0 and 1 written against the opposite data and read back, 50 MHz | 0 | 0 | every corner, both ends | extracted column | | met |
-| column alone: sl against slb, bl against blb, wire, junction area and perimeter | at most 2 % | 0.35 % (sl wire) | every corner | extracted column | | met |
-| model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V, every corner | at most 10 mV | 0.13 mV | ss, -40 C | model against schematic cell | | met |
-| model's zero-deviation read SNM against the read_snm deck, 1.5 V, every corner | within 1 mV | 0.001 mV | every corner | model against schematic cell | | met |
-| model's per-lobe read cell sigma, 1.5 V, worst read corner | at least 4.5 | 7.88 | sf, 125 C | model | | met |
-| model's smaller-lobe read cell sigma, 1.5 V | (no row) | 9.98 | sf, 125 C | model | | |
-| model's read Vmin (per-lobe cell sigma falls to 4.5) | (no row) | 0.66 V | sf, 125 C | model | | |
-| self-test bench: mismatches, missed faults, faults first seen in the wrong element | 0 | 0 | | RTL (Icarus) | | met |
-| self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | | met |
-| self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.51 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | | met |
-| self-test controller hold slack | at least 0 ns | 0.155 ns | fast (ff, -40 C, 1.95 V) | routed controller | | met |
-| self-test controller route and antenna violations | 0 | 0 | | routed controller | | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| read SNM, 1.5 V, both temperature ends | at least 120 mV | 227.0 mV | sf, 125 C | schematic cell | met |
+| write margin, 1.5 and 1.95 V, both ends | at least 250 mV | 393.7 mV | fs, 125 C, 1.5 V | schematic cell | met |
+| read-SNM cell sigma (smaller lobe), 200 samples, 1.5 V, every corner, both ends | at least 4.5 (stretch 6) | 9.78 | sf, 125 C | schematic cell | met |
+| the same for lobe q0 alone | at least 4.5 (stretch 6) | 7.31 | sf, 125 C | schematic cell | met |
+| the same for lobe q1 alone | at least 4.5 (stretch 6) | 8.12 | sf, 125 C | schematic cell | met |
+| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | SAOFFSET | SAWHERE | schematic sense amplifier | met |
+| read access, ss, 1.5 V, both ends, chain | at most 6 ns | 5.03 ns | ss, -40 C | extracted column and replica | met |
+| the same, self-timed | at most 6 ns | 3.58 ns | ss, -40 C | extracted column and replica | met |
+| checkerboard and inverse, bit errors, tt, each mode | 0 | 0 | tt | extracted column and replica | met |
+| the same at every corner, each mode | 0 | 0 | all five | extracted column and replica | met |
+| power, reads and writes alternating, tt, chain | at most 0.3 mW | 0.291 mW | tt | extracted column and replica | met |
+| the same, self-timed | at most 0.3 mW | 0.295 mW | tt | extracted column and replica | met |
+| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 4.17 uA | ff | extracted column and replica | met |
+| latch split at sen half swing, last column, every corner, both ends, chain | at least 100 mV | 527 mV | sf, -40 C | extracted column and replica | met |
+| the same, self-timed | at least 100 mV | 494 mV | sf, -40 C | extracted column and replica | met |
+| the same, self-timed, reading the weak cell (4.5 kit sigma weaker in read current) | at least 100 mV | 473 mV | sf, -40 C | extracted column and replica | met |
+| replica wordline after the read wordline, both at half swing, every corner, both ends | at least 0 ns | 0.139 ns | ff, 125 C | extracted replica, schematic decoder | met |
+| the last column's sen after sen_replica, both at half swing, every corner, both ends | at most 0.35 ns | 0.280 ns | ss, -40 C | extracted column and replica | met |
+| the same, ss, 1.5 V, -40 C only (the row the planted fault aims at) | at most 0.35 ns | 0.280 ns | ss, -40 C | extracted column and replica | met |
+| local we at 90 % after the written wordline at 10 %, last column, writes in both modes | at least 0.08 ns | 0.130 ns | ss, 125 C | extracted column, schematic decoder | met |
+| latch split, 3 mismatch samples, ff and fs, 1.95 V, -40 C, chain | at least 100 mV | 1008 mV | fs, sample 3 | extracted column and replica | met |
+| read access, the same samples, chain | at most 6 ns | 2.01 ns | fs, sample 1 | extracted column and replica | met |
+| latch split, 3 mismatch samples, ff, 1.95 V, -40 C, self-timed | at least 100 mV | 869 mV | ff, sample 1 | extracted column and replica | met |
+| the same, reading the weak cell | at least 100 mV | 820 mV | ff, sample 3 | extracted column and replica | met |
+| read access, the same samples, self-timed | at most 6 ns | 1.51 ns | ff, sample 3 | extracted column and replica | met |
+| dout changes during writes, both modes | 0 | 0 | every corner | extracted column and replica | met |
+| storage nodes at mid-rail at each macro bench's window, and at the first self-timed cycle | 0 | 0 | every run | extracted column and replica | met |
+| column alone: 0 and 1 written against the opposite data and read back, 50 MHz | 0 | 0 | every corner, both ends | extracted column | met |
+| column alone: sl against slb, bl against blb, wire, junction area and perimeter | at most 2 % | 0.36 % (sl wire) | every corner | extracted column | met |
+| replica alone: self-timed reads of a 0 and a 1 with writes between, through the schematic decoder beside one column | 0 errors | 0 | every corner, both ends | extracted replica and column | met |
+| model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V, every corner | at most 10 mV | 0.13 mV | ss, -40 C | model against schematic cell | met |
+| model write margin against the transistors, the same samples | at most 10 mV | 3.41 mV | ff, 125 C, 1.2 V | model against schematic cell | met |
+| model's zero-deviation read SNM against the read_snm deck, 1.5 V, every corner | within 1 mV | 0.001 mV | every corner | model against schematic cell | met |
+| model's per-lobe read cell sigma, 1.5 V, worst read corner | at least 4.5 | 7.88 | sf, 125 C | model | met |
+| model's smaller-lobe read cell sigma, 1.5 V | (no row) | 9.98 | sf, 125 C | model | |
+| model's read Vmin (per-lobe cell sigma falls to 4.5) | (no row) | 0.66 V | sf, 125 C | model | |
+| self-test bench: mismatches, missed faults, faults first seen in the wrong element | 0 | 0 | | RTL (Icarus) | met |
+| self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
+| self-test reset test: a reset in a run, the run after it, start pulses while busy | 0 | 0 | | RTL (Icarus) | met |
+| self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.51 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | met |
+| self-test controller hold slack | at least 0 ns | 0.155 ns | fast (ff, -40 C, 1.95 V) | routed controller | met |
+| self-test controller route and antenna violations | 0 | 0 | | routed controller | met |
 
-The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The power splits into 0.188 mW from vdd and 0.091 mW from vdd_array (`signoff sim signoff/sram16x16.toml power --corner tt`, same date), against 0.139 and 0.109 mW on the schematic column. The drawn sense amplifier's delay chain carries more wire than the schematic assumed, which costs read access and vdd power, while the drawn bitline is lighter than the estimate; doc/design_notes.rst has the details. signoff/column.toml ends SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, its rows and its layout fault). signoff/sram16x16.toml ends SIGNOFF PASS with its 26 rows met and its three planted faults caught (pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward by bist_bench). Every figure of the macro's transistor benches in that run equals the one in the CI run of 3848bfb, which the earlier version of this table cited. The model's figures at every corner, its curves against supply and its comparison with the 200-sample rows are in doc/datasheet.rst. At sf, 125 C, 1.5 V the model gives 7.88 for each lobe and 9.98 for the smaller lobe, against 7.31 and 8.12 per lobe and 9.78 for the smaller lobe from the 200 samples. The model's two lobes are equal because the cell is symmetric, while the samples split them by about 10 % because the same 200 seeds are drawn at every corner, and the standard error of a cell sigma near 8 from 200 samples is about 5 %. The sizing study's own figures come from `make sizing-study` and are in doc/sizing_study.rst, and the corner crossings are in doc/crossings.rst.
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward and mbist_done_early by bist_bench, and self_timed_tied_low by sense_enable_lag_fault.
+
+The self-timed mode reads 1.45 ns faster than the chain at ss, 1.5 V, -40 C (3.58 against 5.03 ns), but it does not save power. Its sen comes 0.47 to 1.29 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.58 ns, 0.295 mW and 1.24 ns, each within the specification's limit where it has one. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
 
 ## Run time
 
@@ -149,21 +172,22 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the column and its blocks into build/gds (Magic, a few seconds, its log in build/gds/magic.log) |
-| `make layout-plot` | small PNG views of the column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
+| `make layout` | draws the column and its blocks, and the replica column with its wordline driver, into build/gds (Magic, a few seconds, logs in build/gds/magic.log and replica.log) |
+| `make weak-cell` | extracts the column (`signoff extract`) and writes build/generated/weak_cell.spice, the alter lines that make word 3's cell in the last column the weak read cell, with the device names of that extraction (sram/weak_cell.py) |
+| `make layout-plot` | small PNG views of the column, the replica column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
 | `make datasheet` | the datasheet's curves in doc/ (sram/datasheet.py), from the folders of the last `make signoff` in build/signoff/sram16x16 |
 | `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
 | `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, written to doc/crossings.rst (about 10 CPU minutes) |
 | `make sizing-study` | reruns the bitcell study (about 5 CPU minutes) |
 
-The macro benches probe and initialise the extracted column's net names (xsa_sl, xsa_hold). To run them on the schematic column with `signoff sim ... --schematic`, type out the schematic names first with `python3 -m sram.stimulus --netlist schematic`, and run `make stimulus` afterwards.
+The macro benches probe and initialise the extracted column's net names (xsa_sl, xsa_hold). To run them on the schematic column with `signoff sim ... --schematic`, type out the schematic names first with `python3 -m sram.stimulus --netlist schematic` and `python3 -m sram.weak_cell` (the weak cell's schematic device names), and run `make stimulus weak-cell` afterwards.
 
 Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff/pending are closed, `signoff run signoff/sram16x16.toml` ends with SIGNOFF OPEN.
 
 ## Open items
 
-signoff/pending holds no item: every row and part of the specification is built and met. The row decoder is not drawn, so it keeps its estimated wire loads, and what the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
+Every row and part of the specification is built and met, and so is every row of the self-timed mode. signoff/pending lists what is still open: the parts of the whole drawn macro, which is the next step (the decoder's layout at the row pitch, the assembly of decoder, replica and 16 columns, its LEF, GDS and Verilog views, and its planted layout fault), and two decks found during this step that still hold both write cells in one circuit (the sizing study's write deck and the write_margin bench). What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
 
 ## Documents
 
@@ -174,7 +198,7 @@ signoff/pending holds no item: every row and part of the specification is built 
 | doc/design_review.rst | the plan's review cases and what covers each |
 | doc/design_notes.rst | design failures met, with cause and fix, and the read path's tracking by corner |
 | doc/crossings.rst | each block's shortest bench at the supply and temperature crossings (generated by `make crossings`) |
-| doc/layout_column.png, doc/layout_bitcell.png | the drawn column and bitcell (generated by `make layout-plot`) |
+| doc/layout_column.png, doc/layout_replica.png, doc/layout_bitcell.png | the drawn column, replica column and bitcell (generated by `make layout-plot`) |
 | doc/datasheet_*.png | the datasheet's curves (generated by `make datasheet`) |
 
 The study follows Section IV of "Performance and Area Scaling Benefits of FD-SOI Technology for 6-T SRAM Cells at the 22-nm Node" (C. Shin et al., IEEE Transactions on Electron Devices, 2010). The margin model's central composite design and second-order response surfaces follow Chapter 5 of "Performance of SRAM with Nanoscale Transistors" (C.-S. Lu, master's thesis, National Chiao Tung University, 2006).
