@@ -18,33 +18,9 @@ set probes(wdrv) [draw_wdrv]
 set probes(precharge) [draw_precharge]
 set probes(bitcell) [draw_bitcell]
 
-# height of a block from its frame, which every block fills exactly in x
-proc frame {cell} {
-    load $cell
-    select top cell
-    set values [lmap value [box values] {magic::i2u $value}]
-    select clear
-    lassign $values x1 y1 x2 y2
-    if {abs($x1) > 1e-6 || abs($x2 - $::pitch) > 1e-6} {
-        error "$cell spans x $x1 to $x2, not the column pitch"
-    }
-    return [list $y1 $y2]
-}
-
-# instance of a block with its origin at (0, y), upside down if flipped
+# instance of a block in the column, upside down if flipped
 proc place {cell name y {flipped 0}} {
-    lassign [frame $cell] bottom top
-    load column
-    if {$flipped} {
-        box 0um [expr {$y - $top}]um 0um [expr {$y - $top}]um
-        getcell $cell v
-    } else {
-        box 0um [expr {$y + $bottom}]um 0um [expr {$y + $bottom}]um
-        getcell $cell
-    }
-    identify $name
-    select clear
-    return [expr {$top - $bottom}]
+    return [place_block column $cell $name $y $flipped]
 }
 
 # net label over a block's metal, in the column's coordinates

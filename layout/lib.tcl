@@ -92,8 +92,11 @@ proc contact_bus {xs y {x_end ""}} {
     rect m1 [expr {[lindex $xs 0] - 0.03}] [expr {$y - 0.06}] $x_end [expr {$y + 0.23}]
 }
 
-# kit transistor placed by the centre of its channel (nf 1, no guard ring,
-# contacts on li only, no gate contact unless topc or botc is given)
+# Kit transistor placed by the centre of its channel (nf 1, no guard ring,
+# contacts on li only, no gate contact unless topc or botc is given). The
+# offsets are the generator's own extents: diffusion 0.29 um past the gate, a
+# PMOS's nwell 0.18 um beyond that, and below the channel either the gate
+# contact or the bare 0.13 um poly end.
 proc channel_fet {type name w l cx cy args} {
     set options [dict merge {topc 0 botc 0} $args]
     set halfx [expr {$l / 2.0 + 0.29}]
@@ -119,4 +122,34 @@ proc poly_contact {x y} {
 proc m1_pad {x y} {
     via mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# height of a block from its frame, which every block fills exactly in x
+proc frame {cell} {
+    load $cell
+    select top cell
+    set values [lmap value [box values] {magic::i2u $value}]
+    select clear
+    lassign $values x1 y1 x2 y2
+    if {abs($x1) > 1e-6 || abs($x2 - 4.80) > 1e-6} {
+        error "$cell spans x $x1 to $x2, not the column pitch"
+    }
+    return [list $y1 $y2]
+}
+
+# instance of a block in the top cell with its origin at (0, y), upside down
+# if flipped; returns the block's height
+proc place_block {top_cell cell name y {flipped 0}} {
+    lassign [frame $cell] bottom top
+    load $top_cell
+    if {$flipped} {
+        box 0um [expr {$y - $top}]um 0um [expr {$y - $top}]um
+        getcell $cell v
+    } else {
+        box 0um [expr {$y + $bottom}]um 0um [expr {$y + $bottom}]um
+        getcell $cell
+    }
+    identify $name
+    select clear
+    return [expr {$top - $bottom}]
 }

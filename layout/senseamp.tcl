@@ -1,21 +1,9 @@
 # Sense amplifier of one sram16x16 column, drawn from cells/senseamp.spice
 
-# Kit transistor placed by its gate centre (nf 1, no guard ring, contacts on li
-# only). The offsets are the generator's own extents: diffusion 0.29 um past the
-# gate, a PMOS's nwell 0.18 um beyond that, and below the channel either the
-# gate contact or the bare 0.13 um poly end.
+# Kit transistor placed by its gate centre (nf 1, no guard ring, contacts on
+# li only), with both gate contacts unless told otherwise
 proc sa_fet {type name w l cx cy args} {
-    set options [dict merge {topc 1 botc 1} $args]
-    set halfx [expr {$l / 2.0 + 0.29}]
-    if {$type eq "pfet"} {
-        set halfx [expr {$halfx + 0.18}]
-        set below [expr {[dict get $options botc] ? 0.50 : 0.31}]
-    } else {
-        set below [expr {[dict get $options botc] ? 0.44 : 0.13}]
-    }
-    set x [expr {$cx - $halfx}]
-    set y [expr {$cy - $w / 2.0 - $below}]
-    fet $type $name $w $l [format %.3f $x] [format %.3f $y] viasrc 0 viadrn 0 viagate 0 {*}$options
+    channel_fet $type $name $w $l $cx $cy {*}[dict merge {topc 1 botc 1} $args]
 }
 
 proc sa_mirror {x} {

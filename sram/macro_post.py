@@ -151,6 +151,14 @@ def _in_mode(bench, cycle, mode, skip=()):
     return (mode is None or bench.cycles[cycle].self_timed == mode) and cycle not in skip
 
 
+def _dout_turn(waves, bit, level, start, stop, vdd, cycle):
+    """Time at which dout of bit crosses half swing towards level in [start, stop] ns."""
+    at = first_crossing(waves, f"dout{bit}", vdd / 2, start, stop, 1 if level else -1)
+    if at is None:
+        raise PostError(f"dout{bit} does not {'rise' if level else 'fall'} through half swing in read cycle {cycle}")
+    return at
+
+
 def access_time(waves, bench, vdd, mode=None, skip=()):
     """Clock at half swing to dout at half swing in ns, worst over every bit that changes in a read of the mode
     (0 chain, 1 self-timed, None both), leaving out the cycles in skip."""
@@ -164,9 +172,7 @@ def access_time(waves, bench, vdd, mode=None, skip=()):
             new, old = (word >> bit) & 1, (held >> bit) & 1
             if new == old:
                 continue
-            at = first_crossing(waves, f"dout{bit}", vdd / 2, clock, end, 1 if new else -1)
-            if at is None:
-                raise PostError(f"dout{bit} does not {'rise' if new else 'fall'} through half swing in read cycle {cycle}")
+            at = _dout_turn(waves, bit, new, clock, end, vdd, cycle)
             if worst is None or at - clock > worst:
                 worst = at - clock
     if worst is None:
@@ -237,9 +243,7 @@ def sense_to_dout(waves, bench, vdd, mode=None, skip=()):
         if (held[cycle] >> bit) & 1 == value:
             continue
         end = stimulus.rising_edge(cycle) + stimulus.PERIOD_NS
-        at = first_crossing(waves, f"dout{bit}", vdd / 2, sense, end, 1 if value else -1)
-        if at is None:
-            raise PostError(f"dout{bit} does not turn after sen in read cycle {cycle}")
+        at = _dout_turn(waves, bit, value, sense, end, vdd, cycle)
         if longest is None or at - sense > longest:
             longest = at - sense
     if longest is None:
@@ -247,24 +251,28 @@ def sense_to_dout(waves, bench, vdd, mode=None, skip=()):
     return longest
 
 
-def replica_lag(waves, bench, vdd):
-    """Replica wordline at half swing minus the read wordline at half swing, in ns, smallest over the
-    self-timed reads. The last column's wordline is the same net as the decoder's output, because the
-    extraction carries capacitance only."""
-    smallest = None
+def _after_wordline(waves, bench, vdd, name, label):
+    """Time from the read wordline at half swing to the vector name rising through half swing, in ns, for
+    every self-timed read."""
+    found = []
     for cycle, operation, address, _ in stimulus.replay(bench):
         if operation != "read" or not bench.cycles[cycle].self_timed:
             continue
         edge = stimulus.rising_edge(cycle)
-        replica = first_crossing(waves, "replica_wl", vdd / 2, edge, edge + stimulus.HALF_NS, 1)
-        if replica is None:
-            raise PostError(f"the replica wordline does not rise through half swing in self-timed read cycle {cycle}")
-        lag = replica - _wordline_rise(waves, cycle, address, vdd, edge + stimulus.HALF_NS)
-        if smallest is None or lag < smallest:
-            smallest = lag
-    if smallest is None:
+        rise = first_crossing(waves, name, vdd / 2, edge, edge + stimulus.HALF_NS, 1)
+        if rise is None:
+            raise PostError(f"{label} does not rise through half swing in self-timed read cycle {cycle}")
+        found.append(rise - _wordline_rise(waves, cycle, address, vdd, edge + stimulus.HALF_NS))
+    if not found:
         raise PostError(f"bench {bench.name} has no self-timed read")
-    return smallest
+    return found
+
+
+def replica_lag(waves, bench, vdd):
+    """Replica wordline at half swing minus the read wordline at half swing, in ns, smallest over the
+    self-timed reads. The last column's wordline is the same net as the decoder's output, because the
+    extraction carries capacitance only."""
+    return min(_after_wordline(waves, bench, vdd, "replica_wl", "the replica wordline"))
 
 
 def sense_lag(waves, bench, vdd):
@@ -283,20 +291,7 @@ def sense_lag(waves, bench, vdd):
 
 def wordline_to_replica(waves, bench, vdd):
     """Read wordline at half swing to sen_replica at half swing, in ns, shortest over the self-timed reads."""
-    shortest = None
-    for cycle, operation, address, _ in stimulus.replay(bench):
-        if operation != "read" or not bench.cycles[cycle].self_timed:
-            continue
-        edge = stimulus.rising_edge(cycle)
-        replica = first_crossing(waves, "xmem.sen_replica", vdd / 2, edge, edge + stimulus.HALF_NS, 1)
-        if replica is None:
-            raise PostError(f"sen_replica does not rise through half swing in self-timed read cycle {cycle}")
-        lead = replica - _wordline_rise(waves, cycle, address, vdd, replica)
-        if shortest is None or lead < shortest:
-            shortest = lead
-    if shortest is None:
-        raise PostError(f"bench {bench.name} has no self-timed read")
-    return shortest
+    return min(_after_wordline(waves, bench, vdd, "xmem.sen_replica", "sen_replica"))
 
 
 def write_close_margin(waves, bench, vdd, mode=None):

@@ -49,14 +49,19 @@ def sigmas(sizes):
     return {instance: kit.sigma_vt(*sizes[instance]) for instance, *_ in DEVICES}
 
 
-def gradient_deck(bitcell_text, sigma_by_device):
-    """One bitcell reading a stored 0 onto a bitline at VDD: read current at the kit's own thresholds, then with
-    each device moved by plus and minus STEP_SIGMA of its own sigma in turn."""
+def _reading_cell(title, bitcell_text):
+    """Deck lines up to the nominal read current: one bitcell reading a stored 0 onto a bitline at VDD."""
     process, temp, vdd = GRADIENT_CORNER
-    lines = ["weak cell: read current against each threshold", spice.header(process, temp, vdd), bitcell_text,
-             "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}", "vdd vdd 0 {vdd}",
-             "xcell bl blb wl q qb vdd 0 bitcell", f".nodeset v(q)=0 v(qb)={vdd:g}",
-             ".control", "op", "let current = -i(vbl)", 'echo "current = $&current"']
+    return [title, spice.header(process, temp, vdd), bitcell_text,
+            "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}", "vdd vdd 0 {vdd}",
+            "xcell bl blb wl q qb vdd 0 bitcell", f".nodeset v(q)=0 v(qb)={vdd:g}",
+            ".control", "op", "let current = -i(vbl)", 'echo "current = $&current"']
+
+
+def gradient_deck(bitcell_text, sigma_by_device):
+    """Read current at the kit's own thresholds, then with each device moved by plus and minus STEP_SIGMA of
+    its own sigma in turn."""
+    lines = _reading_cell("weak cell: read current against each threshold", bitcell_text)
     for instance, device, *_ in DEVICES:
         for sign in (1, -1):
             volts = sign * STEP_SIGMA * sigma_by_device[instance]
@@ -68,11 +73,7 @@ def gradient_deck(bitcell_text, sigma_by_device):
 
 
 def check_deck(bitcell_text, volts_by_device):
-    process, temp, vdd = GRADIENT_CORNER
-    lines = ["weak cell: read current of the weak cell", spice.header(process, temp, vdd), bitcell_text,
-             "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}", "vdd vdd 0 {vdd}",
-             "xcell bl blb wl q qb vdd 0 bitcell", f".nodeset v(q)=0 v(qb)={vdd:g}",
-             ".control", "op", "let current = -i(vbl)", 'echo "current = $&current"']
+    lines = _reading_cell("weak cell: read current of the weak cell", bitcell_text)
     for instance, device, *_ in DEVICES:
         lines += spice.deviation_lines(f"xcell.{instance}", device, volts_by_device[instance])
     lines += ["op", "let current = -i(vbl)", 'echo "current = $&current"', ".endc", ".end"]
