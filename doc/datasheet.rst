@@ -15,12 +15,12 @@ A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
 described at the end of this page.
 
 Unless a figure names another run, it comes from the clean-clone CI run of
-commit CICOMMIT on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
+commit 9cbeccc on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
 every configuration), and every value is in that run's
 build/signoff/sram16x16/spec/values.csv. The curves were drawn from the same
 run by ``make datasheet``. The Source column
 says whether a figure comes from the schematic, from the drawn and extracted
-column, or from the margin model.
+column and replica column, or from the margin model.
 
 Pins
 ----
@@ -177,8 +177,8 @@ Results
      - schematic cell
    * - sense amplifier offset sigma, 50 samples, both supplies and ends
      - at most 15 mV
-     - 7.14 mV
-     - ss, 125 C, 1.95 V
+     - 5.92 mV
+     - fs, -40 C, 1.95 V
      - schematic sense amplifier
    * - read access, clock edge to dout, ss, 1.5 V, both ends
      - at most 6 ns

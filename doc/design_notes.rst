@@ -70,6 +70,14 @@ Offset bench decisions
    step of 20 ps halved the run time against 10 ps, and the offsets agreed
    within one bisection step (0.06 mV) on 7 samples.
 
+Offset bench left on the old ports
+   The first whole run after the mode select was added (``make test`` of
+   2026-12-26) gave no offset at all: every one of the 1000 sa_offset runs
+   stopped on "too few parameters for subcircuit senseamp", because the bench
+   still instantiated the sense amplifier with its old ports. The bench now
+   ties sen_replica and self_timed low, so the latch fires from its own chain.
+   The offset is the latch's, whichever mode fires sen.
+
 Row decoder and write driver
 ----------------------------
 
@@ -116,6 +124,22 @@ Early sense enable
    column exploration deck a wordline arriving 0.5 ns after wl_en then read
    wrong both ways. The delay chain was lengthened (see the sense amplifier
    notes) and sen now fires about 1 ns after sae.
+
+CI over its CPU budget
+   With both modes on every macro bench the pattern bench holds 96 cycles
+   instead of 64, and with the replica and the mode select a cycle costs about
+   a fifth more. A whole run of the tree (``make test``, 2026-12-26) spent
+   7,085 CPU s on the five pattern runs at the 100 ps step limit, and a whole
+   CI run would have come to about 230 CPU minutes, past the 220 that CI's
+   120 minutes allow on two cores. A 150 ps or 200 ps limit moved the latch
+   split of read_access by 2.8 % and 2.9 % (schematic column, tt, 1.5 V,
+   -40 C), so the 100 ps limit stays on the benches whose figures are times
+   and splits. The pattern bench's figures are counts of dout levels sampled
+   9.5 and 19.9 ns into each read, and at a 300 ps limit every one of them
+   at all five corners equals the 100 ps run's, with every sampled dout equal
+   at tt and dout crossings moved by up to 4.5 %. The pattern bench now runs
+   at 300 ps, its five runs cost 5,120 CPU s, and the CI run of 9cbeccc took
+   198 CPU minutes.
 
 Layout
 ------
@@ -317,8 +341,13 @@ sen too far behind sen_replica
    amplifier's replica pull-up on sen from 0.84 to 2.0 um and its replica_b
    stack from 0.84 to 1.26 um brought the lag to 0.34 ns, and doubling the
    replica's sen_replica driver to 6.0/3.0 um to 0.26 ns, each tried on the
-   extracted netlist of that run with the widths edited. The sense_enable_lag
-   rows hold it within 0.35 ns.
+   extracted netlist of that run with the widths edited. Drawn, the lag is
+   0.28 ns at ss, 1.5 V, -40 C and at most 0.24 ns elsewhere (CI run of
+   9cbeccc), and the sense_enable_lag rows hold it within 0.35 ns. A column
+   left on its chain trails sen_replica by 0.41 ns at ff, 1.95 V, -40 C (the
+   same edited netlist with every column's self_timed tied low) and by
+   1.66 ns at ss, 1.5 V, -40 C, where the planted fault self_timed_tied_low is
+   caught.
 
 Self-timed reads still swing the bitline
    The self-timed sen comes 0.5 to 1.5 ns after the wordline, behind the

@@ -8,7 +8,15 @@ from sram import crossings
 
 CROSSING = crossings.Crossing("fs", 1.95, -40)
 ROWS = {"read_access": {"name": "read_access", "max": 6}, "latch_split": {"name": "latch_split", "min": 100},
-        "midrail_read_access": {"name": "midrail_read_access", "max": 0}}
+        "midrail_read_access": {"name": "midrail_read_access", "max": 0},
+        "write_close_margin": {"name": "write_close_margin", "min": 0.08},
+        "read_access_self_timed": {"name": "read_access_self_timed", "max": 6},
+        "self_timed_latch_split": {"name": "self_timed_latch_split", "min": 100},
+        "weak_cell_latch_split": {"name": "weak_cell_latch_split", "min": 100},
+        "replica_wordline_lag": {"name": "replica_wordline_lag", "min": 0},
+        "sense_enable_lag": {"name": "sense_enable_lag", "max": 0.35}}
+SELF_TIMED = {"write_close_margin": 0.15, "read_access_self_timed": 3.1, "self_timed_latch_split": 500.0,
+              "weak_cell_latch_split": 450.0, "replica_wordline_lag": 0.2, "sense_enable_lag": 0.25}
 
 
 def run_folder(folder, bench="read_access", values=None, printed=None):
@@ -59,13 +67,16 @@ def test_rows_come_from_the_configuration_and_its_locked_limits():
 # reading a run
 
 def test_figures_come_from_values_and_from_the_post(tmp_path):
-    folder = run_folder(tmp_path, values={"read_access": 2.5, "latch_split": 412.0, "midrail_read_access": 0.0},
-                        printed={"t_access_ns": 2.5, "split_mv": 412.0, "bl_split_mv": 1.86e3, "t_wl_sen_ns": 0.31})
+    folder = run_folder(tmp_path, values={"read_access": 2.5, "latch_split": 412.0, "midrail_read_access": 0.0, **SELF_TIMED},
+                        printed={"t_access_ns": 2.5, "split_mv": 412.0, "bl_split_mv": 1.86e3, "t_wl_sen_ns": 0.31,
+                                 "self_timed_wl_sen_ns": 0.6})
     found = by_name(read_access_results(folder))
     assert found["t_access_ns"].value == 2.5 and found["t_access_ns"].worked
     assert found["split_mv"].value == 412.0 and found["split_mv"].limit == "at least 100"
     assert found["bl_split_mv"].value == 1860.0 and found["bl_split_mv"].worked is None
     assert found["t_wl_sen_ns"].value == 0.31
+    assert found["sense_lag_ns"].value == 0.25 and found["sense_lag_ns"].limit == "at most 0.35"
+    assert found["self_timed_wl_sen_ns"].value == 0.6 and found["self_timed_wl_sen_ns"].worked is None
     assert not [result for result in found.values() if result.problem]
 
 
@@ -160,8 +171,8 @@ def test_table_has_a_line_a_run_and_lists_each_miss(tmp_path):
 
 
 def test_table_says_so_when_nothing_missed(tmp_path):
-    folder = run_folder(tmp_path, values={"read_access": 2.5, "latch_split": 300.0, "midrail_read_access": 0.0},
-                        printed={"bl_split_mv": 300.0, "t_wl_sen_ns": 0.4})
+    folder = run_folder(tmp_path, values={"read_access": 2.5, "latch_split": 300.0, "midrail_read_access": 0.0, **SELF_TIMED},
+                        printed={"bl_split_mv": 300.0, "t_wl_sen_ns": 0.4, "self_timed_wl_sen_ns": 0.6})
     assert "Every figure with a row met it" in crossings.table_text(read_access_results(folder))
 
 

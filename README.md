@@ -80,13 +80,13 @@ bl and blb run on metal2 at fixed tracks through every block. Wordlines run on p
 
 The latch pairs of the sense amplifier (isolation, latch, restoring and detector devices) are mirrored about the column's centre line, both devices of a pair drawn in the same orientation, with equal wiring on sl and slb. Every pair has mirror-image neighbours on both sides, so no dummy devices were needed. The column_caps bench reads the extracted netlist: sl and slb carry 3.56 and 3.57 fF of wire (0.35 % apart) and the same junction area and perimeter, and bl and blb 12.35 and 12.37 fF (0.13 % apart), also with equal junctions. Six rows of signoff/column.toml hold each of these differences within 2 %.
 
-The same bench measures the total load of each bitline and of one column's share of a wordline (wire, junctions and gates) by small-signal admittance at 100 MHz, in the read state with every cell holding 1 and din low. A bitline is 22 to 29 fF, against the 40 fF that the plan's energy and split budgets assumed, and a wordline takes 2.5 to 2.7 fF a column, so 40 to 43 fF across the 16 columns, against the plan's 40 fF. Extraction gives the same wire capacitance at every corner. The figures are from `signoff run signoff/column.toml` of 2026-12-25 (build/signoff/column/spec/column_caps).
+The same bench measures the total load of each bitline and of one column's share of a wordline (wire, junctions and gates) by small-signal admittance at 100 MHz, in the read state with every cell holding 1 and din low. A bitline is 22 to 32 fF, against the 40 fF that the plan's energy and split budgets assumed, and a wordline takes 2.4 to 2.7 fF a column, so 38 to 43 fF across the 16 columns, against the plan's 40 fF. Extraction gives the same wire capacitance at every corner. The figures are from the column_caps runs of the CI run named under Results (build/signoff/column/spec/column_caps).
 
 `make layout-plot` renders the column, the replica column and the bitcell to doc/layout_column.png, doc/layout_replica.png and doc/layout_bitcell.png with layout/plot.py.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit CICOMMIT on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit 9cbeccc on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
 The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, the drawn replica column, also extracted, and the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. read_access, pattern and power run both modes in one run and print each mode's figures apart, so a self-timed row and its chain row come from the same runs.
 
@@ -97,7 +97,7 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | read-SNM cell sigma (smaller lobe), 200 samples, 1.5 V, every corner, both ends | at least 4.5 (stretch 6) | 9.78 | sf, 125 C | schematic cell | met |
 | the same for lobe q0 alone | at least 4.5 (stretch 6) | 7.31 | sf, 125 C | schematic cell | met |
 | the same for lobe q1 alone | at least 4.5 (stretch 6) | 8.12 | sf, 125 C | schematic cell | met |
-| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | SAOFFSET | SAWHERE | schematic sense amplifier | met |
+| sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 5.92 mV | fs, -40 C, 1.95 V | schematic sense amplifier | met |
 | read access, ss, 1.5 V, both ends, chain | at most 6 ns | 5.03 ns | ss, -40 C | extracted column and replica | met |
 | the same, self-timed | at most 6 ns | 3.58 ns | ss, -40 C | extracted column and replica | met |
 | checkerboard and inverse, bit errors, tt, each mode | 0 | 0 | tt | extracted column and replica | met |
@@ -141,23 +141,36 @@ The self-timed mode reads 1.45 ns faster than the chain at ss, 1.5 V, -40 C (3.5
 
 ## Run time
 
-Seconds a run in that CI run, from each run's files, with eight runs on the eight cores at once and one ngspice thread a run. With the extracted column the macro costs about 12 s a 20 ns cycle at tt, against 8 s on the schematic, plus about 23 s to parse and find the operating point.
+Seconds a run in that CI run, from each run's files, with eight runs on the eight cores at once and one ngspice thread a run.
 
 | Bench | Runs in one signoff run | Seconds a run |
 |---|---|---|
-| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | about 0.7 |
-| write_margin | 20 | about 0.7 |
-| sa_offset (14 short transients in one run) | 1,000 | 1.2 to 1.3 |
-| read_access (4 cycles, nominal and the 6 mismatch samples) | 10 + 6 | 64 to 125 (ff, -40 C, 1.95 V is the slowest) |
-| pattern (64 cycles) | 5 | 749 to 796 |
-| power (10 cycles) | 1 | 149 |
-| standby (3 idle cycles) | 1 | 42 |
-| model (fit, 30 check samples and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 107 to 132 (104 to 125 CPU s) |
+| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | 0.3 to 0.7 |
+| write_margin | 20 | 0.6 to 1.0 |
+| sa_offset (14 short transients in one run) | 1,000 | 1.2 to 2.3 |
+| read_access (8 cycles, both modes and the weak cell; nominal and the 6 mismatch samples) | 10 + 6 | 127 to 242 |
+| pattern (96 cycles, both modes, 300 ps step limit) | 5 | 984 to 1,074 |
+| power (18 cycles, both modes) | 1 | 277 |
+| standby (3 idle cycles) | 1 | 53 |
+| model (fit, 30 check samples of read and write, and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | about 110 to 130 CPU s |
 | bist_sim (both Icarus benches) | 1 | under 1 |
-| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 85 (106 CPU s) |
-| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 15 |
+| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 90 |
+| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 20 |
+| replica_rw (signoff/replica.toml) | 10 | under 30 |
 
-The whole CI run took 20 min 33 s of wall time on 8 cores (141 CPU minutes, with the apt and pip set-up and the unit tests), and the five pattern runs are the long pole. The margin model, the self-test benches and the flow added about 2 minutes of wall time to the run of 3848bfb (18 min 40 s). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 6 times its slowest run there.
+The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up and the unit tests), on 8 cores:
+
+| Commit | Wall time | CPU minutes | What it added |
+|---|---|---|---|
+| 3848bfb | 18 min 40 s | 128 | the drawn column |
+| 9623fa0 | 20 min 20 s | 134 | |
+| 081db20 | 20 min 04 s | 139 | the margin model, the self-test and its flow |
+| 0ec8328 | 20 min 33 s | 141 | |
+| a5a2495 | 20 min 41 s | 142 | |
+| 948d8cc | 19 min 09 s | 133 | |
+| 9cbeccc | 29 min 21 s | 198 | the self-timed mode: both modes on every macro bench, the replica column and its configuration, two more faults |
+
+The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
 
 ## Using it
 
