@@ -169,6 +169,7 @@ The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up
 | a5a2495 | 20 min 41 s | 142 | |
 | 948d8cc | 19 min 09 s | 133 | |
 | 9cbeccc | 29 min 21 s | 198 | the self-timed mode: both modes on every macro bench, the replica column and its configuration, two more faults |
+| 8f8caef | 28 min 19 s | 195 | shared layout procs and helpers (geometry and figures unchanged), crossings and docs; every value in its values.csv equal to the run of 9cbeccc |
 
 The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
 
