@@ -95,13 +95,20 @@ module mbist_reset_tb;
     // One run against the array, looked at 1 ns after each falling edge.
     // Edge 0 takes the start pulse, and each edge set in extra takes
     // another one. Whatever the extra pulses, busy must be high for exactly
-    // 320 edges, done must rise at edge 321 with no failure, and the run
-    // must begin with element 1 writing 0x0000 upward from address 0.
-    task automatic timed_run(input string name, input logic [EDGE_LIMIT:0] extra);
+    // 320 edges, done must rise at edge 321 with the expected result
+    // ({fail, fail_addr, fail_bits, fail_element, fail_background}), and the
+    // run must begin with element 1 writing 0x0000 upward from address 0.
+    // Once fail is set, it and its fields must hold up to done.
+    task automatic timed_run(input string name, input logic [EDGE_LIMIT:0] extra, input logic [24:0] expected);
         int busy_fall;
         int done_rise;
+        int fail_rise;
+        logic [24:0] latched;
+        bit moved;
         busy_fall = -1;
         done_rise = -1;
+        fail_rise = -1;
+        moved = 0;
         @(negedge clk);
         #1 start = 1'b1;
         operations = 0;
@@ -110,6 +117,16 @@ module mbist_reset_tb;
             #1 start = index < EDGE_LIMIT && extra[index + 1];
             if (busy !== 1'b1 && busy_fall < 0)
                 busy_fall = index;
+            if (fail_rise < 0 && fail === 1'b1) begin
+                fail_rise = index;
+                latched = {fail, fail_addr, fail_bits, fail_element, fail_background};
+            end else if (fail_rise >= 0 && !moved
+                         && {fail, fail_addr, fail_bits, fail_element, fail_background} !== latched) begin
+                miss($sformatf("%s: fail and its fields changed at edge %0d, fail %b to %b, address %h to %h, bits %h to %h, element %0d to %0d, background %b to %b",
+                               name, index, latched[24], fail, latched[23:20], fail_addr, latched[19:4], fail_bits,
+                               latched[3:1], fail_element, latched[0], fail_background));
+                moved = 1;
+            end
             if (done === 1'b1)
                 done_rise = index;
             else if (done !== 1'b0)
@@ -123,9 +140,10 @@ module mbist_reset_tb;
             miss($sformatf("%s: done rose at edge %0d, expected %0d", name, done_rise, DONE_EDGE));
         if (operations != BUSY_CYCLES)
             miss($sformatf("%s: %0d operations instead of %0d", name, operations, BUSY_CYCLES));
-        if ({fail, fail_addr, fail_bits, fail_element, fail_background} !== '0)
-            miss($sformatf("%s: fail %b, address %h, bits %h, element %0d, background %b when done rose",
-                           name, fail, fail_addr, fail_bits, fail_element, fail_background));
+        if ({fail, fail_addr, fail_bits, fail_element, fail_background} !== expected)
+            miss($sformatf("%s: fail %b, address %h, bits %h, element %0d, background %b when done rose, expected %b, %h, %h, %0d, %b",
+                           name, fail, fail_addr, fail_bits, fail_element, fail_background,
+                           expected[24], expected[23:20], expected[19:4], expected[3:1], expected[0]));
         for (int index = 0; index < 16 && index < operations; index++)
             if (first_operations[index] !== {1'b1, 4'(index), 16'h0000})
                 miss($sformatf("%s: operation %0d is we %b a %h din %h, element 1 has we 1 a %h din 0000",
@@ -174,7 +192,7 @@ module mbist_reset_tb;
 
         // fresh run after that reset
         connected = 1'b1;
-        timed_run("run after a reset in a run", '0);
+        timed_run("run after a reset in a run", '0, '0);
 
         // Start taken again at the second edge of the run, in its middle, and
         // at edge 320 where busy falls. None of them may restart the run.
@@ -182,7 +200,18 @@ module mbist_reset_tb;
         extra_starts[1] = 1'b1;
         extra_starts[100] = 1'b1;
         extra_starts[BUSY_CYCLES] = 1'b1;
-        timed_run("run with start pulses while busy", extra_starts);
+        timed_run("run with start pulses while busy", extra_starts, '0);
+
+        // The same pulses once a fail has latched. A cell of word 10 stuck at
+        // 1 in bit 12 fails r0 of element 2, and fail is set at edge 38.
+        array.inject_stuck_at(4'd10, 12, 1'b1);
+        extra_starts = '0;
+        extra_starts[39] = 1'b1;
+        extra_starts[100] = 1'b1;
+        extra_starts[BUSY_CYCLES] = 1'b1;
+        timed_run("run with a fail and start pulses while busy", extra_starts,
+                  {1'b1, 4'd10, 16'h1000, 3'd2, 1'b0});
+        array.clear_fault();
 
         if (array.violations != 0)
             miss($sformatf("%0d input violations at the array (listed above)", array.violations));

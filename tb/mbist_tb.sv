@@ -6,7 +6,7 @@ module mbist_tb;
 
     localparam int RUN_CYCLES = 320;
     localparam int RUN_LIMIT = 2 * RUN_CYCLES;
-    localparam int RUNS = 16;
+    localparam int RUNS = 34;
     localparam int TOTAL_LIMIT = RUNS * (RUN_LIMIT + 20);
 
     localparam int STUCK_AT = 1;
@@ -88,17 +88,23 @@ module mbist_tb;
     logic [2:0]  result_element;
     logic        result_background;
 
-    // One run from reset with the array all zero. The start pulse is driven
-    // between rising edges and sampled at the falling edge in between. The
-    // outputs are looked at 1 ns after each falling edge, so the results are
-    // taken at the very edge where done rises and must already be complete.
+    // one run from reset with the array all zero
     task automatic run(input string name, output bit finished);
-        int cycles;
         @(negedge clk);
         #1 rst_n = 1'b0;
         array.fill(16'h0000);
         repeat (2) @(negedge clk);
         #1 rst_n = 1'b1;
+        rerun(name, finished);
+    endtask
+
+    // One run started with no reset, from whatever the last run left in the
+    // controller and the array. The start pulse is driven between rising
+    // edges and sampled at the falling edge in between. The outputs are
+    // looked at 1 ns after each falling edge, so the results are taken at the
+    // very edge where done rises and must already be complete.
+    task automatic rerun(input string name, output bit finished);
+        int cycles;
         @(posedge clk);
         operations = 0;
         #1 start = 1'b1;
@@ -133,21 +139,25 @@ module mbist_tb;
         end
     endtask
 
+    // results and operations of a finished run on a fault-free array
+    task automatic expect_pass(input string name);
+        if (result_fail !== 1'b0 || result_addr !== 4'd0 || result_bits !== 16'h0000
+            || result_element !== 3'd0 || result_background !== 1'b0)
+            report($sformatf("%s: fail %b, address %h, bits %h, element %0d, background %b",
+                             name, result_fail, result_addr, result_bits, result_element, result_background));
+        for (int index = 0; index < RUN_CYCLES && index < operations; index++)
+            if (seen[index] !== march[index])
+                report($sformatf("%s: operation %0d is we %b a %h din %h, March C- has we %b a %h din %h",
+                                 name, index, seen[index][20], seen[index][19:16], seen[index][15:0],
+                                 march[index][20], march[index][19:16], march[index][15:0]));
+    endtask
+
     task automatic clean_run();
         bit finished;
         array.clear_fault();
         run("clean run", finished);
-        if (finished) begin
-            if (result_fail !== 1'b0 || result_addr !== 4'd0 || result_bits !== 16'h0000
-                || result_element !== 3'd0 || result_background !== 1'b0)
-                report($sformatf("clean run: fail %b, address %h, bits %h, element %0d, background %b",
-                                 result_fail, result_addr, result_bits, result_element, result_background));
-            for (int index = 0; index < RUN_CYCLES && index < operations; index++)
-                if (seen[index] !== march[index])
-                    report($sformatf("clean run: operation %0d is we %b a %h din %h, March C- has we %b a %h din %h",
-                                     index, seen[index][20], seen[index][19:16], seen[index][15:0],
-                                     march[index][20], march[index][19:16], march[index][15:0]));
-        end
+        if (finished)
+            expect_pass("clean run");
     endtask
 
     // Run with the fault set up, then compare with the element, background,
@@ -184,6 +194,19 @@ module mbist_tb;
             NO_WORD: array.inject_no_word(victim);
         endcase
         expect_first(name, element, 1'b0, address, bits, reason);
+    endtask
+
+    // A new start must clear the fail of the run before, because only a
+    // reset does so in every other case of this bench. The array keeps what
+    // the failing run left in it, which element 1 overwrites.
+    task automatic second_start();
+        bit finished;
+        array.inject_stuck_at(4'd2, 9, 1'b1);
+        expect_first("stuck-at 1 before a second start", 2, 1'b0, 4'd2, 16'h0200, "r0 of element 2 reads 1");
+        array.clear_fault();
+        rerun("second start after a failing run", finished);
+        if (finished)
+            expect_pass("second start after a failing run");
     endtask
 
     // watchdog
@@ -235,6 +258,18 @@ module mbist_tb;
                   "w1 at address 6 in element 2 is read back by r0 at address 13");
         fault_run("address 7 on no word",   NO_WORD,    4'd0, 0,    0,   4'd7, 0,   0,     2,      4'd7,   16'hFFFF,
                   "r0 of element 2 reads the floating word");
+
+        // One stuck-at cell on each bit lane, on word 15 for bit 0 down to
+        // word 0 for bit 15. Even lanes are stuck at 1, odd lanes at 0.
+        for (int lane = 0; lane < 16; lane++)
+            if (lane % 2 == 0)
+                fault_run($sformatf("stuck-at 1 on bit %0d", lane), STUCK_AT, 4'd0, 0, 0, 4'(15 - lane), lane, 1,
+                          2, 4'(15 - lane), 16'h0001 << lane, "r0 of element 2 reads 1");
+            else
+                fault_run($sformatf("stuck-at 0 on bit %0d", lane), STUCK_AT, 4'd0, 0, 0, 4'(15 - lane), lane, 0,
+                          3, 4'(15 - lane), 16'h0001 << lane, "w1 of element 2 is lost, so r1 of element 3 reads 0");
+
+        second_start();
 
         // A fault that only the run's last read sees, so that the results are
         // known to be complete when done rises. Stuck-at and transition faults,
