@@ -86,7 +86,7 @@ datasheet: layout-plot
 crossings: stimulus layout weak-cell
 	$(PYTHON) -m sram.crossings --build $(CROSSINGS_BUILD) --out doc/crossings.rst --jobs $(JOBS)
 
-# iso-area bitcell study (about 5 CPU minutes); writes doc/study/
+# iso-area bitcell study (about 13 CPU minutes); writes doc/study/
 sizing-study: $(VENV_STAMP)
 	$(PYTHON) -m sram.study --build build/study --out doc/study --jobs $(JOBS)
 

@@ -37,12 +37,14 @@ save v(dout) v(xsa.sl) v(xsa.slb) v(vdd)
 * is the side the latch took even where it is still resolving close to
 * the trip point. Where the latch has resolved by 4 ns, dout at 5 ns
 * must agree. The first two senses check that the end points read 0 and
-* 1, the next twelve halve the bracket. Results live in the const plot
-* because every tran opens a new plot, so each is made there first.
-let lo = -0.128
-let hi = 0.128
+* 1, the next ten halve the bracket to 62.5 uV. The bracket of +-32 mV is
+* more than five offset sigmas, and an offset outside it fails the run at
+* its end points. Results live in the const plot because every tran opens
+* a new plot, so each is made there first.
+let lo = -0.032
+let hi = 0.032
 let step = 0
-let steps = 14
+let steps = 12
 let fault = 0
 let vin = 0
 let one = 1

@@ -29,7 +29,10 @@ Footprints
 Margins
    Read SNM is the smaller butterfly lobe with the wordline and both bitlines at
    VDD (sram/snm.py). Write margin is VDD minus the wordline voltage at which the
-   cell flips, one bitline at 0 V, worse of the two sides.
+   cell flips, one bitline at 0 V. Each side is written in a cell of its own, on
+   a wordline of its own, and the two wordlines are swept one at a time while
+   the other stays at 0 V, so that a flip on one side cannot carry the other
+   over (see "The write deck" below).
 
 Cell sigma
    For each point the six devices are moved by one kit threshold sigma either
@@ -37,7 +40,8 @@ Cell sigma
    difference. Cell sigma is f(0) / sqrt(sum of (df/dx_i sigma_i)^2). The read
    figure is the worse of the two lobes, each taken on its own, because the
    minimum of two lobes has a kink at the symmetric cell and its central
-   difference would read near zero.
+   difference would read near zero. The write figure likewise takes each side
+   on its own and reports the worse side's cell sigma.
 
 Threshold sigma
    The kit's mismatch is a threshold shift only, and its delvto expression
@@ -85,7 +89,7 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 244.9
      - 7.86
      - 341.7
-     - 7.65
+     - 6.47
    * - A
      - 0.63, 0.42
      - 3.17
@@ -95,7 +99,7 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 235.2
      - 7.89
      - 371.7
-     - 9.60
+     - 7.99
    * - **A (chosen)**
      - 0.63, 0.42
      - 3.17
@@ -105,7 +109,7 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 227.0
      - 7.90
      - 393.7
-     - 11.31
+     - 9.52
    * - A
      - 0.63, 0.42
      - 3.17
@@ -115,7 +119,7 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 218.5
      - 7.89
      - 414.7
-     - 13.40
+     - 11.30
    * - A
      - 0.63, 0.42
      - 3.17
@@ -125,17 +129,17 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 196.9
      - 7.37
      - 450.6
-     - 17.62
+     - 14.74
    * - B (best)
      - 0.84, 0.42
      - 3.53
-     - 0.50
-     - 1.68
-     - 0.84
-     - 269.1
-     - 11.88
-     - 381.7
-     - 10.97
+     - 0.59
+     - 1.42
+     - 0.71
+     - 249.5
+     - 11.73
+     - 426.7
+     - 12.67
    * - C (best)
      - 1.26, 0.42
      - 4.25
@@ -145,7 +149,7 @@ footprints, are below (sizing_study.csv has all 18 points).
      - 263.4
      - 17.98
      - 474.6
-     - 22.69
+     - 19.05
 
 .. image:: study/sizing_study.png
    :alt: write cell sigma against read cell sigma for the three footprints
@@ -158,7 +162,7 @@ minimum width its threshold sigma is 55 mV, more than twice that of the
 pull-down beside it. It therefore sets most of the read SNM's spread. Widening
 it from 0.42 to 0.50 um lowers the cell ratio from 1.50 to 1.26 and costs 18 mV
 of nominal SNM, but its sigma falls to 44 mV, so the read cell sigma stays at
-7.9 while the write cell sigma rises from 7.7 to 11.3. Beyond about 0.55 um the
+7.9 while the write cell sigma rises from 6.5 to 9.5. Beyond about 0.55 um the
 lost ratio wins and read sigma falls. This is the trade of the FD-SOI study's
 Fig. 7, and here it is driven by the kit's size-dependent mismatch rather than
 by the device type.
@@ -174,7 +178,7 @@ at the worst corner, well above the 120 mV limit and the 150 mV target. A cell
 ratio near 2, as in the 22 nm cells of the FD-SOI study, is not needed here.
 
 We take the smallest footprint whose best point reaches the 6 sigma target on
-both margins. Footprint B buys read sigma 11.9 for 11% more area and footprint C
+both margins. Footprint B buys read sigma 11.7 for 11% more area and footprint C
 buys 18 for 34% more. These are the iso-yield steps of the study. The chosen
 cell has an estimated area of 3.17 um2 against 3.53 and 4.25 um2.
 
@@ -187,11 +191,31 @@ sf, 125 C (227.0 mV) and highest at fs, -40 C (379.9 mV). Write margin is lowest
 at fs, 1.5 V, where 125 C (393.7 mV) sits 3 mV below -40 C (396.6 mV). That is
 why the study runs both fs ends and keeps the worse.
 
+The write deck
+--------------
+
+An earlier version of the study swept both written cells on one wordline
+source. Once one cell flipped, the next sweep point could carry the other over
+before its own trip point. At W_PG 0.50, fs, -40 C and 1.5 V, with side 1's pass
+gate (xpg1) one kit sigma weaker, that deck read 387.6 mV for side 1, one step
+after side 2 flipped at 388.6 mV, where side 1 in a cell of its own reads
+358.6 mV. Without mismatch both cells flip at the same step, so the nominal
+margins were right, but the sensitivities were too small and every write cell
+sigma of the table read about 1.19 times too high (11.31 against 9.52 at the
+chosen point). Each side now has its own cell and wordline, and the table, the
+plot and the figures on this page are from that deck (``make sizing-study`` on
+2026-12-26). The read figures, the nominal margins and the corner scan did not
+change, and neither did the chosen point, because its smaller cell sigma is
+the read one.
+
 Limits of the method
 --------------------
 
 The sensitivities are linear, from one-sigma steps, so the study's cell sigma
 is an estimate. The read SNM cell sigma rows of the sign-off (200 fixed-seed
 samples of the kit's own mismatch at every corner, 1.5 V, both temperature
-ends) measure the same figure directly, as the spread of the smaller lobe, and
-their values are in the README's results table.
+ends) measure the same figure directly, as the spread of the smaller lobe and
+of each lobe alone. The write cell sigma rows take 200 samples at fs, 1.5 V,
+both temperature ends, one row for each side, and read 9.36 for the worse side
+(side 1, 125 C) against the study's 9.52. Their values are in the README's
+results table.

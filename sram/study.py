@@ -62,22 +62,56 @@ def read_deck(sizes, process, temp, vdd, chosen):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+# side, its wordline, its cell, the node written low and the other one
+WRITE_SIDES = ((1, "wl1", "x1 low high wl1 q1 qb1 vdd 0 bitcell", "q1", "qb1"),
+               (2, "wl2", "x2 high low wl2 q2 qb2 vdd 0 bitcell", "qb2", "q2"))
+
+
 def write_deck(sizes, process, temp, vdd, chosen):
-    """Two copies of the cell, one written each way; the wordline rises until each flips."""
+    """One cell a side, each on its own wordline, swept up one at a time while the other stays at 0 V.
+
+    With both cells on one wordline, the sweep point after one cell flips can
+    carry the other over before its own trip point. A .nodeset acts only at a
+    sweep's first point, so each sweep starts both cells from their held states.
+    """
     top = vdd + WORDLINE_OVERDRIVE
     lines = [f"* write trip points, {process} {temp} C {vdd} V", spice.header(process, temp, vdd), cell.subckt(sizes),
-             f"vsup vdd 0 {vdd}", "vwl wl 0 0", "vlow low 0 0", f"vhigh high 0 {vdd}",
-             "x1 low high wl q1 qb1 vdd 0 bitcell", "x2 high low wl q2 qb2 vdd 0 bitcell",
-             f".nodeset v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd}", ".control"]
+             f"vsup vdd 0 {vdd}", "vlow low 0 0", f"vhigh high 0 {vdd}"]
+    for _, wordline, instance, *_ in WRITE_SIDES:
+        lines += [f"v{wordline} {wordline} 0 0", instance]
+    lines += [f".nodeset v(q1)={vdd} v(qb1)=0 v(qb2)={vdd} v(q2)=0", ".control"]
     for case in chosen:
         for path, device in _devices(case, ["x1", "x2"]):
             lines += spice.deviation_lines(path, device, case.volts)
-        lines += [f"dc vwl 0 {top:.3f} {WORDLINE_STEP}", "meas dc flip1 when v(q1)=v(qb1)", "meas dc flip2 when v(q2)=v(qb2)",
-                  f"let {case.label}_side1 = {vdd} - flip1", f"let {case.label}_side2 = {vdd} - flip2",
-                  f"print {case.label}_side1", f"print {case.label}_side2"]
+        for number, wordline, _, falling, rising in WRITE_SIDES:
+            name = f"{case.label}_side{number}"
+            lines += [f"dc v{wordline} 0 {top:.3f} {WORDLINE_STEP}",
+                      f"let last = length(v({falling})) - 1",
+                      f"let {name}_flipped = (v({falling})[0] gt v({rising})[0]) * (v({rising})[last] gt v({falling})[last])",
+                      f"print {name}_flipped",
+                      f"meas dc flip when v({falling})=v({rising})",
+                      f"let {name} = {vdd} - flip",
+                      f"print {name}"]
         for path, device in _devices(case, ["x1", "x2"]):
             lines += spice.restore_lines(path, device, case.volts)
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def parse_write(log, chosen, where="write deck"):
+    """(side 1, side 2) margins in volts of each case from the deck's log; a missing flip or value raises."""
+    found = {}
+    for case in chosen:
+        sides = []
+        for number, *_ in WRITE_SIDES:
+            name = f"{case.label}_side{number}"
+            flipped, margin = spice.printed(log, f"{name}_flipped"), spice.printed(log, name)
+            if flipped != [1.0]:
+                raise spice.SpiceError(f"{where}: side {number} of {case.label} was not held before the sweep or did not flip inside it")
+            if len(margin) != 1:
+                raise spice.SpiceError(f"{where}: write margin of side {number} of {case.label} not measured")
+            sides.append(margin[0])
+        found[case.label] = tuple(sides)
+    return found
 
 
 def read_margins(folder, sizes, condition, chosen):
@@ -87,13 +121,7 @@ def read_margins(folder, sizes, condition, chosen):
 
 def write_margins(folder, sizes, condition, chosen):
     log = spice.run(folder, "write", write_deck(sizes, *condition, chosen))
-    found = {}
-    for case in chosen:
-        sides = [spice.printed(log, f"{case.label}_side{side}") for side in (1, 2)]
-        if any(len(values) != 1 for values in sides):
-            raise spice.SpiceError(f"{folder}: write margin of {case.label} not measured (no flip inside the sweep?)")
-        found[case.label] = (sides[0][0], sides[1][0])
-    return found
+    return parse_write(log, chosen, str(folder))
 
 
 def cell_sigma(values, sizes):
