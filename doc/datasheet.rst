@@ -175,6 +175,12 @@ Results
      - 7.31, 8.12
      - sf, 125 C
      - schematic cell
+   * - write cell sigma, each side alone, 200 mismatch samples, fs, 1.5 V,
+       both ends
+     - at least 6
+     - 9.36, 9.67
+     - fs, 125 C
+     - schematic cell
    * - sense amplifier offset sigma, 50 samples, both supplies and ends
      - at most 15 mV
      - 5.92 mV
@@ -307,7 +313,7 @@ The reasons are this kit's own:
   area for small devices, and a 0.42 um pass gate has a threshold sigma of
   55 mV. Widening it to 0.50 um brings that to 44 mV. The cell ratio falls from
   1.50 to 1.26 and the nominal read SNM by 18 mV, but the read cell sigma holds
-  at 7.9 in the study while the write cell sigma rises from 7.7 to 11.3.
+  at 7.9 in the study while the write cell sigma rises from 6.5 to 9.5.
 - The kit's PMOS is weak, so a minimum-width pull-up (0.42 um, the kit's
   smallest) is easily overpowered in a write and needs no long channel. The
   same weakness makes sf, hot, the worst read corner.
@@ -457,6 +463,32 @@ near 8 from 200 samples is about 5 %. The model lies between the two lobes at
 every corner, 1 to 3 % above their mean. The smaller-lobe form agrees within
 2 %.
 
+Write cell sigma is judged at fs, 1.5 V, where the weak NMOS pass gate writes
+against the strong PMOS pull-up. The study's linear estimate, the model and
+the 200 transistor samples of each side agree within 5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fs, 1.5 V
+     - Study, one-sigma sensitivities
+     - Model, worse side
+     - Samples, side 1 / side 2
+   * - -40 C
+     - 9.99
+     - 9.98
+     - 9.85 / 10.19
+   * - 125 C
+     - 9.52
+     - (not fitted)
+     - 9.36 / 9.67
+
+Each side of the sampled rows is its own cell with its own draws, on its own
+wordline, and each row takes one side's spread, as the read rows take each
+lobe. Taking the worse of the two sides in each sample would read 11.05 and
+10.43, about 1.1 times high, because the minimum of two margins has a
+narrower spread than either.
+
 What the model assumes:
 
 - Mismatch is a threshold shift only, Gaussian and independent between
@@ -467,8 +499,10 @@ What the model assumes:
   Cell sigma far in the tails rests on that quadratic.
 - Each corner runs at its own temperature only. The sampled rows cover both
   ends at 1.5 V.
-- Write figures are not checked against the transistors by a row of their
-  own. The write_margin row checks the nominal cell on the transistors.
+- The write surfaces are held to the transistors on fresh samples by the
+  model_write_error row, and the write cell sigma is measured on the
+  transistors by the two write cell sigma rows at fs (below), not by the
+  model.
 
 Read access
 -----------
@@ -738,12 +772,15 @@ two address-decoder faults, and checks the element and background that first
 detect each one against the March C- prediction. A data retention fault
 (bit 1 of word 15 loses a stored 1 after 800 ns) is seen only by the run's
 last read, element 6 at address 15 in the checkerboard pass, and the bench
-checks fail and its fields at the edge where done rises. Every fault is
-detected in its predicted element and the clean run passes. The reset test
-(tb/mbist_reset_tb.sv) finds no unknown output after reset, asserts reset 200
-cycles into a run and checks every output at 0 and the next run starting at
-element 1 and address 0, and gives start pulses while busy that must not
-disturb the run. Both run in Icarus as the bist_sim bench, which prints
+checks fail and its fields at the edge where done rises. A stuck-at cell on
+each of the 16 bit lanes checks that the compare covers the whole word, and a
+failing run followed by a second start with no reset between must end with
+done and without fail. Every fault is detected in its predicted element and
+the clean runs pass. The reset test (tb/mbist_reset_tb.sv) finds no unknown
+output after reset, asserts reset 200 cycles into a run and checks every
+output at 0 and the next run starting at element 1 and address 0, and gives
+start pulses while busy that must not disturb the run, once in a clean run and
+once after a fail has latched, where fail and its fields must hold to done. Both run in Icarus as the bist_sim bench, which prints
 failures, unknown_outputs and control_failures.
 
 Through the kit's stock OpenROAD flow on sky130hd (flow/mbist/, the bist_flow
@@ -831,5 +868,4 @@ What is not covered
   in transient), and its offset rows cover mismatch only.
 - Every row of the specification is met. signoff/pending lists the parts of
   the whole drawn macro (the decoder's layout, the assembly, its LEF, GDS and
-  Verilog views) and two write decks that still hold both write cells in one
-  circuit.
+  Verilog views).

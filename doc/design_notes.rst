@@ -33,6 +33,28 @@ Write corner
    minimum pass gate the write cell sigma at 125 C was the lower one (7.65
    against 8.29). The study now runs both fs ends and keeps the worse.
 
+Two write cells on one wordline
+   The study's write deck and benches/write_margin.sp swept both written
+   cells on one wordline source. Once one cell flipped, the next sweep point
+   could carry the other over before its own trip point. At W_PG 0.50, fs,
+   -40 C and 1.5 V with xpg1 one kit sigma weaker, side 1 read 387.6 mV, one
+   step after side 2 flipped at 388.6 mV, where a cell of its own reads
+   358.6 mV (``python3 -m sram.study``'s write deck before and after, on that
+   one case). Nominal margins were right, because both cells flip at the same
+   step, but the study's write cell sigmas read about 1.19 times high (11.31
+   against 9.52 at the chosen point). Each side now has its own cell and
+   wordline, each sweep moves one wordline while the other stays at 0 V, and
+   both decks fail when a side does not flip. One cell swept twice would not
+   do, because a .nodeset acts only at a sweep's first point, so the second
+   side would start in the state it is meant to write.
+
+Margins lost between the write sweeps
+   The mended write_margin deck first computed each side's margin after its
+   own sweep and compared them at the end. Every ``dc`` opens a new plot, so
+   the first side's figure was gone, and ``let const.name`` does not create a
+   vector in the const plot. The margins are now created in the const plot
+   before the first sweep, and each sweep writes its figure there.
+
 Sense amplifier
 ---------------
 
@@ -140,6 +162,28 @@ CI over its CPU budget
    at tt and dout crossings moved by up to 4.5 %. The pattern bench now runs
    at 300 ps, its five runs cost 5,120 CPU s, and the CI run of 9cbeccc took
    198 CPU minutes.
+
+Write cell sigma over the CPU budget
+   The two write cell sigma rows add 400 write_margin runs at fs. With a
+   1 mV sweep from 0 V to VDD + 0.6 V on each side, 412 runs cost 444 CPU s
+   (``signoff sim signoff/sram16x16.toml write_margin --corner fs``, 6 jobs).
+   Each side is now found by a 10 mV sweep and timed by a 1 mV sweep
+   from 20 mV below its last held point, on the same grid, and the deck fails
+   if the fine flip leaves the coarse step. The same 412 runs then cost 196
+   CPU s, and all 808 side margins and the 20 nominal write margins equal the
+   full sweep's. The offset bench's bisection now starts from +-32 mV (more
+   than five offset sigmas) with ten halvings instead of +-128 mV with twelve.
+   It ends on the same 62.5 uV grid, and all 1000 sample offsets equal the old
+   bench's, for 27.7 CPU minutes instead of 31.4
+   (``signoff sim signoff/sram16x16.toml sa_offset``, 8 and 3 jobs). Four
+   other savings were measured on read_access at tt, 1.5 V, -40 C and
+   dropped. Saving only the probed nodes, without the 544 storage nodes, left
+   the run at 125.1 CPU s against 123.4 s. Lumping every coupling capacitor
+   of the extraction to ground saved nothing (63.1 against 62.8 CPU s for
+   60 ns). Starting the transient with ``uic`` saved 14 s of the 22 s
+   operating point but moved we_margin_ns by 0.52 % and split_mv by 0.22 %.
+   Source stepping (``gminsteps=0``) and Newton before gmin stepping made the
+   operating point slower (71 and 56 CPU s to 0.5 ns, against 29 s).
 
 Layout
 ------

@@ -7,7 +7,11 @@ reading of it. Cases 14 to 21 come from the review before the drawn column and
 from the corner and layout step itself, and cases 22 to 24 from the same
 review's reading of the margin model and the self-test. Cases 25 to 30 come
 from the review before the self-timed read mode and the whole drawn macro, and
-cases 31 and 32 from the reading of the last landing. The table keeps what each case showed,
+cases 31 and 32 from the reading of the last landing. Cases 33 to 37 come
+from the review before the write study was mended and the sense amplifier held
+off the bitlines in writes, and case 38 from three slips of the self-test
+controller that passed both of its benches as they stood at the last landing
+(each slip run as a patch against them). The table keeps what each case showed,
 what was done about it, and the test or run that covers it now.
 
 .. list-table::
@@ -302,3 +306,62 @@ what was done about it, and the test or run that covers it now.
      - One write circuit a side, and the write surfaces checked on the same
        30 fresh samples as the read surfaces at 1.2 to 1.95 V.
      - model_write_error (model.wm_error_mv at most 10 mV, every corner)
+   * - 33
+     - If the sen driver also took a write term, sen would rise in every
+       write, resolve the latch with no bitline behind it and change about
+       half of dout's bits.
+     - serious
+     - The isolation devices get a gate node of their own, and sen keeps the
+       tail and the set and reset gates alone.
+     - open: the sense amplifier is not yet held off the bitlines in writes
+       (the sense amplifier step), and dout_hold_write holds dout in writes
+       today
+   * - 34
+     - Isolation devices that reopen when we falls meet a written bitline
+       still at 0 V until the precharge, so a latch node falls for about
+       1.8 ns of every write.
+     - serious
+     - The isolation devices conduct only while precharging and in a read's
+       access half before sen.
+     - open: comes with the sense amplifier step
+   * - 35
+     - With the new gate node and its buffer, holding the isolation devices
+       off brings power to about 0.238 mW (chain) and 0.242 mW (self-timed)
+       at best, so a 0.24 mW row would fail in self-timed mode.
+     - moderate
+     - The project row is 0.25 mW in both modes, and 0.24 mW stays a printed
+       goal.
+     - open: comes with the sense amplifier step
+   * - 36
+     - One cell swept twice starts its second side in the first side's state
+       (a .nodeset acts only at a sweep's first point), so it never flips.
+       Two cells on one wordline let one cell's flip carry the other over,
+       and a row on the worse of two sides reads high.
+     - serious
+     - benches/write_margin.sp and the study's write deck give each side its
+       own cell and wordline, sweep one wordline at a time and fail on a
+       missing flip. Each side has its own write cell sigma row.
+     - write_margin, write_sigma_side1 and write_sigma_side2 (200 samples at
+       fs, 1.5 V, both ends), tests/test_study.py, and the study rerun
+       (doc/sizing_study.rst)
+   * - 37
+     - The write study's and the sense amplifier's steps add 8 to 16 CPU
+       minutes to a CI run near the 220 that two cores allow, and the savings
+       named before are spent.
+     - moderate
+     - Each step pays for itself before it lands, against a reference run
+       within 0.5 % on every figure.
+     - the run-time table in the README; for this step, the sense amplifier
+       offset's bisection (doc/design_notes.rst)
+   * - 38
+     - Three slips of the self-test controller passed both benches: a compare
+       that ignores bit 0, a fail kept when a new run starts, and a start
+       pulse while busy that clears a fail already latched.
+     - moderate
+     - The bench puts a stuck-at cell on every bit lane and follows a failing
+       run with a second start and no reset, which must end without fail.
+       The reset test gives start pulses while busy after a fail has latched,
+       and fail and its fields must hold.
+     - bist_bench and bist_control, with the planted faults
+       mbist_compare_skips_bit0, mbist_fail_kept_on_start and
+       mbist_start_clears_fail (tests/faults/)

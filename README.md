@@ -97,6 +97,8 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | read-SNM cell sigma (smaller lobe), 200 samples, 1.5 V, every corner, both ends | at least 4.5 (stretch 6) | 9.78 | sf, 125 C | schematic cell | met |
 | the same for lobe q0 alone | at least 4.5 (stretch 6) | 7.31 | sf, 125 C | schematic cell | met |
 | the same for lobe q1 alone | at least 4.5 (stretch 6) | 8.12 | sf, 125 C | schematic cell | met |
+| write cell sigma of side 1 (0 written into q), 200 samples, fs, 1.5 V, both ends | at least 6 | 9.36 | fs, 125 C | schematic cell | met |
+| the same for side 2 (0 written into qb) | at least 6 | 9.67 | fs, 125 C | schematic cell | met |
 | sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 5.92 mV | fs, -40 C, 1.95 V | schematic sense amplifier | met |
 | read access, ss, 1.5 V, both ends, chain | at most 6 ns | 5.03 ns | ss, -40 C | extracted column and replica | met |
 | the same, self-timed | at most 6 ns | 3.58 ns | ss, -40 C | extracted column and replica | met |
@@ -128,14 +130,14 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | model's per-lobe read cell sigma, 1.5 V, worst read corner | at least 4.5 | 7.88 | sf, 125 C | model | met |
 | model's smaller-lobe read cell sigma, 1.5 V | (no row) | 9.98 | sf, 125 C | model | |
 | model's read Vmin (per-lobe cell sigma falls to 4.5) | (no row) | 0.66 V | sf, 125 C | model | |
-| self-test bench: mismatches, missed faults, faults first seen in the wrong element | 0 | 0 | | RTL (Icarus) | met |
+| self-test bench: mismatches, missed faults, faults first seen in the wrong element, a second start after a failing run | 0 | 0 | | RTL (Icarus) | met |
 | self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
-| self-test reset test: a reset in a run, the run after it, start pulses while busy | 0 | 0 | | RTL (Icarus) | met |
+| self-test reset test: a reset in a run, the run after it, start pulses while busy, also after a fail has latched | 0 | 0 | | RTL (Icarus) | met |
 | self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.51 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | met |
 | self-test controller hold slack | at least 0 ns | 0.155 ns | fast (ff, -40 C, 1.95 V) | routed controller | met |
 | self-test controller route and antenna violations | 0 | 0 | | routed controller | met |
 
-The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward and mbist_done_early by bist_bench, and self_timed_tied_low by sense_enable_lag_fault.
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The write rows take each side alone in the same way: each side is its own cell, with its own draws and its own wordline, swept while the other wordline stays at 0 V. The worse of the two sides would read 11.05 and 10.43 at -40 and 125 C, about 1.1 times high (from the same 400 runs, by a script over their logs, not kept). The sizing study's linear estimate for the chosen cell is 9.99 at -40 C and 9.52 at 125 C, and the model's 9.98 at -40 C. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward, mbist_done_early, mbist_compare_skips_bit0 and mbist_fail_kept_on_start by bist_bench, mbist_start_clears_fail by bist_control, and self_timed_tied_low by sense_enable_lag_fault.
 
 The self-timed mode reads 1.45 ns faster than the chain at ss, 1.5 V, -40 C (3.58 against 5.03 ns), but it does not save power. Its sen comes 0.47 to 1.29 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.58 ns, 0.295 mW and 1.24 ns, each within the specification's limit where it has one. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
 
@@ -193,7 +195,7 @@ Other targets:
 | `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
 | `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, written to doc/crossings.rst (about 10 CPU minutes) |
-| `make sizing-study` | reruns the bitcell study (about 5 CPU minutes) |
+| `make sizing-study` | reruns the bitcell study (about 13 CPU minutes) |
 
 The macro benches probe and initialise the extracted column's net names (xsa_sl, xsa_hold). To run them on the schematic column with `signoff sim ... --schematic`, type out the schematic names first with `python3 -m sram.stimulus --netlist schematic` and `python3 -m sram.weak_cell` (the weak cell's schematic device names), and run `make stimulus weak-cell` afterwards.
 
@@ -201,7 +203,7 @@ Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff
 
 ## Open items
 
-Every row and part of the specification is built and met, and so is every row of the self-timed mode. signoff/pending lists what is still open: the parts of the whole drawn macro, which is the next step (the decoder's layout at the row pitch, the assembly of decoder, replica and 16 columns, its LEF, GDS and Verilog views, and its planted layout fault), and two decks found during this step that still hold both write cells in one circuit (the sizing study's write deck and the write_margin bench). What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
+Every row and part of the specification is built and met, and so is every row of the self-timed mode and of the write cell sigma. signoff/pending lists what is still open: the parts of the whole drawn macro (the decoder's layout at the row pitch, the assembly of decoder, replica and 16 columns, its LEF, GDS and Verilog views, and its planted layout fault), and the sense amplifier held off the bitlines in writes with the first reads after power-up, which are not built yet. What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
 
 ## Documents
 
