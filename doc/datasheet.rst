@@ -15,10 +15,11 @@ A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
 described at the end of this page.
 
 Unless a figure names another run, it comes from the clean-clone CI run of
-commit 9cbeccc on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
+commit 7ef8b65 on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
 every configuration), and every value is in that run's
-build/signoff/sram16x16/spec/values.csv. The curves were drawn from the same
-run by ``make datasheet``. The Source column
+build/signoff/sram16x16/spec/values.csv. The curves were drawn by ``make
+datasheet`` from the CI run of commit 9cbeccc, whose figures in the results
+table below are the same. The Source column
 says whether a figure comes from the schematic, from the drawn and extracted
 column and replica column, or from the margin model.
 
@@ -500,9 +501,9 @@ What the model assumes:
 - Each corner runs at its own temperature only. The sampled rows cover both
   ends at 1.5 V.
 - The write surfaces are held to the transistors on fresh samples by the
-  model_write_error row, and the write cell sigma is measured on the
-  transistors by the two write cell sigma rows at fs (below), not by the
-  model.
+  model_write_error row. The model's write cell sigma is printed with no row
+  of its own, and the two write cell sigma rows at fs (above) hold the
+  transistors' figure.
 
 Read access
 -----------
@@ -789,7 +790,8 @@ at the slow corner (ss, -40 C, 1.44 V Liberty, the nearest below 1.5 V) and
 0.155 ns of hold slack at the fast corner (ff, -40 C, 1.95 V), with no routing
 or antenna violation. The die is 96 x 96 um (9,269 um2), with 456 cells
 besides fill, 77 of them flip-flops. The flow took 85 s of wall time and 106
-CPU s on 2 cores in that run.
+CPU s on 2 cores in the CI run of commit 0ec8328, and 105 s of wall time in
+that of 7ef8b65.
 
 Area
 ----

@@ -174,8 +174,9 @@ Write cell sigma over the CPU budget
    full sweep's. The offset bench's bisection now starts from +-32 mV (more
    than five offset sigmas) with ten halvings instead of +-128 mV with twelve.
    It ends on the same 62.5 uV grid, and all 1000 sample offsets equal the old
-   bench's, for 27.7 CPU minutes instead of 31.4
-   (``signoff sim signoff/sram16x16.toml sa_offset``, 8 and 3 jobs). Four
+   bench's, for 1,807 CPU s instead of 2,093 (``signoff sim
+   signoff/sram16x16.toml sa_offset`` on the old and the new deck side by
+   side, 4 jobs each). Four
    other savings were measured on read_access at tt, 1.5 V, -40 C and
    dropped. Saving only the probed nodes, without the 544 storage nodes, left
    the run at 125.1 CPU s against 123.4 s. Lumping every coupling capacitor

@@ -351,8 +351,9 @@ what was done about it, and the test or run that covers it now.
      - moderate
      - Each step pays for itself before it lands, against a reference run
        within 0.5 % on every figure.
-     - the run-time table in the README; for this step, the sense amplifier
-       offset's bisection (doc/design_notes.rst)
+     - the run-time table in the README; for this step, the write bench's
+       coarse and fine sweeps and the offset bench's narrower bracket, each
+       giving every figure of a reference run exactly (doc/design_notes.rst)
    * - 38
      - Three slips of the self-test controller passed both benches: a compare
        that ignores bit 0, a fail kept when a new run starts, and a start

@@ -86,7 +86,7 @@ The same bench measures the total load of each bitline and of one column's share
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 9cbeccc on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit 7ef8b65 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
 The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, the drawn replica column, also extracted, and the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. read_access, pattern and power run both modes in one run and print each mode's figures apart, so a self-timed row and its chain row come from the same runs.
 
@@ -147,18 +147,18 @@ Seconds a run in that CI run, from each run's files, with eight runs on the eigh
 
 | Bench | Runs in one signoff run | Seconds a run |
 |---|---|---|
-| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | 0.3 to 0.7 |
-| write_margin | 20 | 0.6 to 1.0 |
-| sa_offset (14 short transients in one run) | 1,000 | 1.2 to 2.3 |
-| read_access (8 cycles, both modes and the weak cell; nominal and the 6 mismatch samples) | 10 + 6 | 127 to 242 |
-| pattern (96 cycles, both modes, 300 ps step limit) | 5 | 984 to 1,074 |
-| power (18 cycles, both modes) | 1 | 277 |
+| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | 0.35 to 0.70 |
+| write_margin (nominal, and 200 samples at fs shared by both write cell sigma rows; a 10 mV and a 1 mV sweep a side) | 20 + 400 | 0.32 to 0.64 |
+| sa_offset (12 short transients in one run) | 1,000 | 1.4 to 2.9 |
+| read_access (8 cycles, both modes and the weak cell; nominal and the 6 mismatch samples) | 10 + 6 | 133 to 233 |
+| pattern (96 cycles, both modes, 300 ps step limit) | 5 | 946 to 1,006 |
+| power (18 cycles, both modes) | 1 | 284 |
 | standby (3 idle cycles) | 1 | 53 |
-| model (fit, 30 check samples of read and write, and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | about 110 to 130 CPU s |
+| model (fit, 30 check samples of read and write, and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 144 to 165 |
 | bist_sim (both Icarus benches) | 1 | under 1 |
-| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 90 |
-| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 20 |
-| replica_rw (signoff/replica.toml) | 10 | under 30 |
+| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 105 |
+| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 14 |
+| replica_rw (signoff/replica.toml) | 10 | under 22 |
 
 The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up and the unit tests), on 8 cores:
 
@@ -172,8 +172,11 @@ The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up
 | 948d8cc | 19 min 09 s | 133 | |
 | 9cbeccc | 29 min 21 s | 198 | the self-timed mode: both modes on every macro bench, the replica column and its configuration, two more faults |
 | 8f8caef | 28 min 19 s | 195 | shared layout procs and helpers (geometry and figures unchanged), crossings and docs; every value in its values.csv equal to the run of 9cbeccc |
+| 7ef8b65 | 29 min 33 s | 201 | the write deck with one cell a side, 400 write runs for the two write cell sigma rows, three more self-test faults, and a narrower bracket for the offset bench; every other figure of the results table as in the run of 9cbeccc |
 
 The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
+
+The write cell sigma rows add 400 write_margin runs at fs. Each side is found by a 10 mV sweep and timed by a 1 mV sweep on the same grid, which brings 412 runs from 444 to 196 CPU s with every side margin equal to the full 1 mV sweep's, and the offset bench's bisection now starts from +-32 mV with ten halvings, which ends on the same 62.5 uV grid with every one of its 1,000 offsets equal and saves 286 of 2,093 CPU s (`signoff sim` of each bench, old and new decks side by side; doc/design_notes.rst has the runs). The step therefore adds no CPU by these measurements. The whole CI run of 7ef8b65 still took 6 CPU minutes more than that of 8f8caef, and we did not find where. By their files the pattern runs were faster than in the earlier table (946 to 1,006 s against 984 to 1,074 s) and the unchanged model runs slower (144 to 165 s of wall time a run, where the earlier table gave about 110 to 130 CPU s), so the spread between two runs of the same benches is of that order.
 
 ## Using it
 
