@@ -484,11 +484,14 @@ the 200 transistor samples of each side agree within 5 %:
      - (not fitted)
      - 9.36 / 9.67
 
-Each side of the sampled rows is its own cell with its own draws, on its own
-wordline, and each row takes one side's spread, as the read rows take each
+The study's figure at each temperature comes from the write logs of the
+``make sizing-study`` run behind doc/sizing_study.rst, through the study's
+own cell_sigma (its table keeps the worse of the two), and the samples from
+the CI run of 7ef8b65. Each side of the sampled rows is its own cell with its
+own draws, on its own wordline, and each row takes one side's spread, as the read rows take each
 lobe. Taking the worse of the two sides in each sample would read 11.05 and
-10.43, about 1.1 times high, because the minimum of two margins has a
-narrower spread than either.
+10.43 (a script over the same run's logs, not kept), about 1.1 times high,
+because the minimum of two margins has a narrower spread than either.
 
 What the model assumes:
 

@@ -176,7 +176,9 @@ Write cell sigma over the CPU budget
    It ends on the same 62.5 uV grid, and all 1000 sample offsets equal the old
    bench's, for 1,807 CPU s instead of 2,093 (``signoff sim
    signoff/sram16x16.toml sa_offset`` on the old and the new deck side by
-   side, 4 jobs each). Four
+   side, 4 jobs each). A 40 ps step limit in the offset bench would have cut
+   another quarter, but it moved the worst offset sigma from 5.917 to
+   5.842 mV (1.3 %), so the 20 ps limit stays. Four
    other savings were measured on read_access at tt, 1.5 V, -40 C and
    dropped. Saving only the probed nodes, without the 544 storage nodes, left
    the run at 125.1 CPU s against 123.4 s. Lumping every coupling capacitor

@@ -217,5 +217,5 @@ samples of the kit's own mismatch at every corner, 1.5 V, both temperature
 ends) measure the same figure directly, as the spread of the smaller lobe and
 of each lobe alone. The write cell sigma rows take 200 samples at fs, 1.5 V,
 both temperature ends, one row for each side, and read 9.36 for the worse side
-(side 1, 125 C) against the study's 9.52. Their values are in the README's
-results table.
+(side 1, 125 C) against the study's 9.52 (clean-clone CI run of 7ef8b65).
+Their values are in the README's results table.
