@@ -179,8 +179,9 @@ Write cell sigma over the CPU budget
    side, 4 jobs each). A 40 ps step limit in the offset bench would have cut
    another quarter, but it moved the worst offset sigma from 5.917 to
    5.842 mV (1.3 %), so the 20 ps limit stays. Four
-   other savings were measured on read_access at tt, 1.5 V, -40 C and
-   dropped. Saving only the probed nodes, without the 544 storage nodes, left
+   other savings were measured on read_access at tt, 1.5 V, -40 C, with the
+   extracted column and replica, by running ngspice with one thread on the
+   deck of a ``signoff sim`` run and on edited copies of it, and dropped. Saving only the probed nodes, without the 544 storage nodes, left
    the run at 125.1 CPU s against 123.4 s. Lumping every coupling capacitor
    of the extraction to ground saved nothing (63.1 against 62.8 CPU s for
    60 ns). Starting the transient with ``uic`` saved 14 s of the 22 s

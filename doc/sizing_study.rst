@@ -199,7 +199,8 @@ source. Once one cell flipped, the next sweep point could carry the other over
 before its own trip point. At W_PG 0.50, fs, -40 C and 1.5 V, with side 1's pass
 gate (xpg1) one kit sigma weaker, that deck read 387.6 mV for side 1, one step
 after side 2 flipped at 388.6 mV, where side 1 in a cell of its own reads
-358.6 mV. Without mismatch both cells flip at the same step, so the nominal
+358.6 mV (the old and the new write deck of sram/study.py, run on that one
+case on the schematic cell). Without mismatch both cells flip at the same step, so the nominal
 margins were right, but the sensitivities were too small and every write cell
 sigma of the table read about 1.19 times too high (11.31 against 9.52 at the
 chosen point). Each side now has its own cell and wordline, and the table, the
