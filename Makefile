@@ -15,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # pinned packages of the venv first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all typical test unit signoff stimulus netlists layout weak-cell layout-plot datasheet crossings sizing-study clean
+.PHONY: all typical test unit signoff stimulus netlists layout views weak-cell layout-plot datasheet crossings sizing-study clean
 
 all: typical
 
@@ -36,7 +36,7 @@ test: stimulus netlists unit signoff
 unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus netlists layout weak-cell
+signoff: stimulus netlists layout weak-cell views
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -51,8 +51,8 @@ stimulus: $(VENV_STAMP)
 netlists: $(VENV_STAMP)
 	$(PYTHON) -m sram.netlists
 
-# The drawn column and each of its blocks, and the replica column with its
-# wordline driver, into build/gds. Magic ends a script
+# The drawn column and each of its blocks, the replica column with its
+# wordline driver, the row decoder and the whole macro, into build/gds. Magic ends a script
 # that fails with status 0, so the GDS must be there afterwards.
 layout:
 	rm -f build/gds/*.gds
@@ -64,6 +64,23 @@ layout:
 	@grep "^replica:" build/gds/replica.log || true
 	@test -s build/gds/replica.gds || { echo "layout: layout/replica.tcl wrote no build/gds/replica.gds (see build/gds/replica.log)"; exit 1; }
 	@test -s build/gds/wldrv.gds || { echo "layout: layout/replica.tcl wrote no build/gds/wldrv.gds (see build/gds/replica.log)"; exit 1; }
+	$(MAGIC) layout/rowdec.tcl </dev/null >build/gds/rowdec.log 2>&1
+	@grep "^rowdec:" build/gds/rowdec.log || true
+	@test -s build/gds/rowdec.gds || { echo "layout: layout/rowdec.tcl wrote no build/gds/rowdec.gds (see build/gds/rowdec.log)"; exit 1; }
+	$(MAGIC) layout/sram16x16.tcl </dev/null >build/gds/sram16x16.log 2>&1
+	@grep "^sram16x16:" build/gds/sram16x16.log || true
+	@test -s build/gds/sram16x16.gds || { echo "layout: layout/sram16x16.tcl wrote no build/gds/sram16x16.gds (see build/gds/sram16x16.log)"; exit 1; }
+
+# The whole macro's views for an SoC, into build/views: GDS and LEF from the
+# drawn macro, the SPICE netlist of every block in one file, and the Verilog view.
+VIEW_NETLISTS := bitcell precharge wdrv senseamp column predec wldrv rowdec replica sram16x16
+views: layout netlists
+	rm -rf build/views
+	mkdir -p build/views
+	@test -s build/gds/sram16x16.lef || { echo "views: layout/sram16x16.tcl wrote no build/gds/sram16x16.lef (see build/gds/sram16x16.log)"; exit 1; }
+	cp build/gds/sram16x16.gds build/gds/sram16x16.lef build/views/
+	cat $(foreach cell,$(VIEW_NETLISTS),cells/$(cell).spice) >build/views/sram16x16.spice
+	cp views/sram16x16.sv build/views/sram16x16.sv
 
 # The weak read cell's threshold deviations (gradient of the read current at ss,
 # 1.5 V, -40 C) as alter lines on the device names of the extracted column,

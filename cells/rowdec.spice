@@ -13,24 +13,14 @@ xpredec_high a2 a3 high0 high1 high2 high3 vdd vss predec
 * edge. The stack is twice as wide as the old inverter's NMOS, and the wl_en
 * pull-up and the second stage's NMOS are wider, so a write's wordline still
 * closes ahead of the write driver's release with the extra drains on en_mid.
+* Both grew again (2.7 and 3.0) for the drawn en_row line, whose 24 fF of wire
+* against the 6 fF estimate had left the write's wordline closing late.
 xenn1 en_mid wl_en en_stack vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.1856 pd=3.14 ps=1.57
 xenm1 en_stack close_b vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.1856 as=0.3712 pd=1.57 ps=3.14
-xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.261 as=0.522 pd=2.09 ps=4.18
+xenp1 en_mid wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.3915 as=0.783 pd=2.99 ps=5.98
 xenq1 en_mid close_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
-xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn2 en_row en_mid vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xenp2 en_row en_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* Wire along the 16 rows, estimated, because the decoder is not drawn (the
-* drawn column holds the wordline and phase-line wire across the array)
-cen_row en_row vss 6f
-clow0 low0 vss 5f
-clow1 low1 vss 5f
-clow2 low2 vss 5f
-clow3 low3 vss 5f
-chigh0 high0 vss 5f
-chigh1 high1 vss 5f
-chigh2 high2 vss 5f
-chigh3 high3 vss 5f
 
 * wordline drivers, row i = 4*high + low
 xrow0 low0 high0 en_row wl0 vdd vss wldrv

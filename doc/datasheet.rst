@@ -33,13 +33,13 @@ Pins
    * - Pin
      - Dir
      - Function
-   * - a[3:0]
+   * - a0 to a3
      - in
-     - word address, stable from 5 ns before the rising edge until the falling edge
-   * - din[15:0]
+     - word address (a3 the most significant bit), stable from 5 ns before the rising edge until the falling edge
+   * - din0 to din15
      - in
-     - write data, with the same timing as a
-   * - dout[15:0]
+     - write data, with the same timing as the address
+   * - dout0 to dout15
      - out
      - read data, valid at most 6 ns after the rising edge of a read and held
        until the next read's sense enable
@@ -784,8 +784,20 @@ the clean runs pass. The reset test (tb/mbist_reset_tb.sv) finds no unknown
 output after reset, asserts reset 200 cycles into a run and checks every
 output at 0 and the next run starting at element 1 and address 0, and gives
 start pulses while busy that must not disturb the run, once in a clean run and
-once after a fail has latched, where fail and its fields must hold to done. Both run in Icarus as the bist_sim bench, which prints
-failures, unknown_outputs and control_failures.
+once after a fail has latched, where fail and its fields must hold to done.
+
+A second bench (tb/mbist_view_tb.sv) drives the macro's Verilog view, which
+has no test hooks, from the controller through a phase generator
+(tb/phase_generator.sv) that makes pch_b, wl_en, sae and we from the clock and
+sram_we with the times of the table above. It runs March C- once with the
+delay chains and once self-timed, the mode changed while the clock is low, and
+requires done without fail, no input change counted by the view and every
+read's dout unknown until 6 ns and known after. One planted case changes
+address bit 1 from 4 to 7 ns into a read's access half, which the view must
+count. All three benches run in Icarus as the bist_sim bench, which prints
+failures, unknown_outputs and control_failures for the first two, and
+view_failures, view_input_violations and view_violations_detected for the
+third (0, 0 and 2 in the run named at the top of this page).
 
 Through the kit's stock OpenROAD flow on sky130hd (flow/mbist/, the bist_flow
 bench), at 50 MHz with a 5 % derate, the controller has 1.51 ns of setup slack
@@ -795,6 +807,105 @@ or antenna violation. The die is 96 x 96 um (9,269 um2), with 456 cells
 besides fill, 77 of them flip-flops. The flow took 85 s of wall time and 106
 CPU s on 2 cores in the CI run of commit 0ec8328, and 105 s of wall time in
 that of 7ef8b65.
+
+Layout and views
+----------------
+
+The macro is 89.20 x 112.36 um with its origin at the lower left. From the
+left it holds the replica column (4.80 um), the row decoder (7.60 um) and the
+16 columns (4.80 um each, column i from x = 12.40 + 4.80 i, every odd column
+mirrored). The blocks stand at y = 1.20 on a strip that carries en_row and
+close_b between the decoder and the replica and brings every bottom pin to the
+edge. The supplies run on metal3 lines straight across the whole width, joined
+in every column by its metal4 vdd and vss straps and its metal3 vdd_array
+strap, which are the supply pins. Nothing is drawn on metal5.
+
+.. list-table:: Pin map (um, from the lower left)
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Place
+   * - a0, a1, a2, a3
+     - metal2
+     - bottom
+     - x 5.82, 6.50, 7.18, 7.86, 0.14 wide
+   * - wl_en
+     - metal2
+     - bottom
+     - x 9.28, 0.14 wide
+   * - din0 to din15
+     - metal4
+     - bottom
+     - x 14.80 + 4.80 i, 0.30 wide
+   * - dout0 to dout15
+     - metal2
+     - bottom
+     - x 12.86 + 4.80 i (even i) or 16.74 + 4.80 i (odd i), 0.28 wide
+   * - sae
+     - metal3
+     - right
+     - y 3.09 to 3.49
+   * - self_timed
+     - metal3
+     - right
+     - y 3.79 to 4.19
+   * - we
+     - metal3
+     - right
+     - y 28.14 to 28.47
+   * - pch_b
+     - metal3
+     - right
+     - y 33.07 to 33.40
+   * - vdd
+     - metal4
+     - bottom
+     - 16 straps 0.40 wide at x 16.40 + 9.60 k and 17.60 + 9.60 k (k = 0 to 7), up to y 32.76
+   * - vss
+     - metal4
+     - bottom
+     - 16 straps 0.40 wide at x 12.80 + 9.60 k and 21.20 + 9.60 k, up to y 34.03
+   * - vdd_array
+     - metal3
+     - top
+     - 16 straps 0.30 wide at x 14.70 + 9.60 k and 19.40 + 9.60 k, down to y 34.33
+
+``make views`` builds these into build/views from the sources, with Magic for
+the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Use
+   * - sram16x16.gds
+     - the layout, to merge into the SoC's GDS
+   * - sram16x16.lef
+     - the abstract for placement and routing: size, every pin with its
+       direction and use, and one obstruction a layer from li to metal4 over
+       the rest, so that routes reach the pins from outside and may cross on
+       metal5
+   * - sram16x16.spice
+     - every block's subcircuit with the top last, for the SoC's LVS and
+       transistor simulation
+   * - sram16x16.sv
+     - a behavioural view with the same pins: dout is unknown from the point
+       where wl_en and sae are both high with we low (0.3 ns into a read) until
+       ACCESS_NS (6 ns) after pch_b rose, and then holds the word until the
+       next read, and input_violations counts every address,
+       data or self_timed change while pch_b is high, every such change within
+       SETUP_NS (5 ns) before pch_b rises, every fall of we while wl_en is high
+       and every rise of we while sae is high, each also printed. An access
+       that such a change disturbs reads or writes an unknown word. Under
+       SYNTHESIS the module is an empty black box with the pins.
+
+The flat extraction of the whole macro with its wire capacitance, which the
+macro's own row simulates, comes from ``signoff extract signoff/macro.toml
+sram16x16`` (build/extracted/sram16x16.spice). There is no Liberty view: the
+macro's four phases have no single clock to time against, so the timing table
+above stands in.
 
 Area
 ----
@@ -822,6 +933,14 @@ Area
      - 4.80 x 111.16
      - 533.6
      - 2.1 (over 256 bits)
+   * - row decoder (predecoders, wl_en buffer, 16 wordline drivers)
+     - 7.60 x 80.91
+     - 614.9
+     - 2.4 (over 256 bits)
+   * - whole macro, drawn (replica, decoder, 16 columns, pin strip)
+     - 89.20 x 112.36
+     - 10,023
+     - 39.2
    * - kit's OpenRAM single-port cell (sky130_fd_bd_sram__openram_sp_cell)
      - 1.20 x 1.58
      - 1.90
@@ -842,7 +961,15 @@ Area
 The sizes of the kit's cells and macros are read from their LEF views in the
 PDK. The kit's cells are drawn under the foundry's SRAM rules, with waivers
 that logic rules do not allow, and its macros share their periphery among many
-more bits. The specification sets no area limit.
+more bits. Our macro spends 39.2 um2 a bit, 1.7 times the 1 kbyte macro's
+23.3, because a 16-word column carries a whole sense amplifier and write
+driver, and the replica column stands 30.25 um above the columns, which
+leaves 2,553 um2 beside it empty (the vdd_array straps cross it to the top
+edge). The
+specification sets no area limit.
+
+.. image:: layout_macro.png
+   :alt: the whole drawn macro
 
 .. image:: layout_column.png
    :alt: the drawn column in Magic
@@ -855,15 +982,16 @@ What is not covered
 
 - The bitcell's margins, its cell sigma and the sense amplifier's offset are
   judged on the schematic, with estimated junctions.
-- The row decoder is not drawn. It keeps its estimated wire capacitance, and
-  the extracted column and replica carry wire capacitance but no wire
-  resistance.
+- The extracted column, replica column and decoder carry wire capacitance but
+  no wire resistance. The macro benches run them as extracted leaves under the
+  top netlist, and only the macro's own row (macro_function) simulates the
+  flat extraction of the whole drawn macro.
 - The self-timed mode misses the plan's targets of 2.5 ns access, 1.0 ns from
   sen to dout and 0.22 mW at typical (3.58 ns, 1.24 ns and 0.295 mW), and a
   first read after power-up in self-timed mode is not simulated.
-- The macro has no Liberty, LEF or abstract view, and its supply grid, antenna
-  and density checks were not run. The column's layout passes DRC and LVS on
-  its own.
+- The macro has no Liberty view. Its antenna and density checks were not run,
+  and its supply straps were not checked for voltage drop or
+  electromigration.
 - The self-test controller was taken through the flow on its own, not placed
   beside the macro, and its outputs were timed against the macro's needs in
   constraints rather than against a macro view.
@@ -871,6 +999,6 @@ What is not covered
   only the read surfaces are fitted, are checked by no row.
 - Noise of the sense amplifier is not simulated (ngspice's devices are silent
   in transient), and its offset rows cover mismatch only.
-- Every row of the specification is met. signoff/pending lists the parts of
-  the whole drawn macro (the decoder's layout, the assembly, its LEF, GDS and
-  Verilog views).
+- Every row of the specification is met. signoff/pending lists the sense
+  amplifier's isolation devices, which stay open in writes, and the first
+  reads after power-up, which are not simulated.

@@ -274,6 +274,41 @@ Replica column
    lines on abutment. The logic block takes the periphery end and carries
    the phase and supply lines at the column's heights.
 
+Row decoder and the whole macro
+   The plan put the replica column between the decoder and column 0. That
+   cannot be drawn at the 2.90 um row pitch: every wordline would have to
+   cross the replica, whose own rows carry rwl and the dummies' vss on metal1
+   across its whole width, whose metal2 to metal4 hold its bitlines, the
+   vdd_array rails and the supply straps, and whose metal5 would need a 3.2 um
+   pitch. layout/sram16x16.tcl therefore places the replica on the far side of
+   the decoder, whose wordlines meet column 0's at the array's edge, and
+   carries en_row and close_b between the two on a 1.2 um strip below them.
+   The netlist is unchanged; only its comment moved. The spacer of about
+   1.3 um that the first trial abutment asked for (replica beside a column's
+   sense amplifier) was not needed either: beside the decoder, whose shapes
+   keep 0.5 um from its left edge except the metal3 lines, the replica abuts
+   with no error in Magic's rules or the kit's deck.
+
+   The wordline driver of layout/wldrv.tcl was drawn for the replica's logic
+   block, one row on its own. Stacked upside down on every other row, as the
+   bitcells are, its NMOS poly ends came 0.14 um apart (poly.2, 0.21 um) and
+   its rail contacts and their li 0.09 um apart (mcon.2 and li.3), 187 errors
+   in Magic's full rules on the first decoder. The driver now keeps its NMOS
+   poly 0.13 um and its rail contacts 0.095 um from the row edges, on 0.30 um
+   rails. The replica's own driver changed with it, and
+   ``signoff run signoff/replica.toml`` (2026-12-26) passed again. The gate
+   rows of the predecoders, with 0.42 um devices, put their well tap only
+   0.44 um above the substrate tap, so the implants came closer than 0.38 um
+   (nsdm.2 and psdm.2 in the kit's deck); the decoder's script moves that
+   tap up. The well of row 0's driver ends 1.277 um from the precharge well
+   of column 0 across the seam, 0.007 um over the nwell.2a spacing.
+
+   The LEF was first written by a second Magic run from the macro's GDS, and
+   came out with no pin direction or use, because a GDS text carries neither.
+   The top script now writes the LEF from its own database, where every pin
+   has them. In Magic without a display, ``findlabel`` sets no box unless one
+   exists, so the top script selects the cell first.
+
 Margin model
 ------------
 

@@ -255,8 +255,10 @@ what was done about it, and the test or run that covers it now.
      - serious
      - The self-test bench keeps its array and hooks, and a second bench
        drives the view.
-     - open: the Verilog view comes with the whole drawn macro, and
-       signoff/pending lists it (macro-views)
+     - bist_sim's two benches: tb/mbist_tb.sv keeps tb/sram_array.sv and its
+       fault hooks, and tb/mbist_view_tb.sv drives views/sram16x16.sv through
+       tb/phase_generator.sv and must see its planted address change counted
+       (rows view_march, view_clean_inputs and view_address_change)
    * - 28
      - A replica wordline driver fed straight from wl_en skips the decoder's
        wl_en buffer and leads the real wordline by about 0.2 ns.

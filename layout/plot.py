@@ -1,4 +1,4 @@
-"""Small PNG views of the drawn column and its bitcell, for the docs.
+"""Small PNG views of the drawn macro, its column, replica column, decoder and bitcell, for the docs.
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
     $PYTHON_EXE layout/plot.py build/gds doc
@@ -27,6 +27,8 @@ VIEWS = (
     ("column", "layout_column.png", 360, 1600, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3", "metal4")),
     ("replica", "layout_replica.png", 360, 2200, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3", "metal4")),
     ("bitcell", "layout_bitcell.png", 900, 560, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3")),
+    ("rowdec", "layout_rowdec.png", 440, 1600, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3")),
+    ("sram16x16", "layout_macro.png", 700, 880, ("nwell", "diffusion", "tap", "poly", "li", "metal1", "metal2", "metal3", "metal4")),
 )
 
 

@@ -141,7 +141,7 @@ proc draw_replica_logic {height rails wldrv_pads} {
     # Supplies: a metal2 column each, on every row rail and every metal3 line of
     # its net. The wldrv's vdd rail stops short of its right edge, so it is
     # carried on to the vdd column here.
-    rect m1 4.35 [expr {[dict get $rows xrwl] + 2.64}] [expr {$width - $x_row}] [expr {[dict get $rows xrwl] + 2.90}]
+    rect m1 4.35 [expr {[dict get $rows xrwl] + [dict get $wldrv_pads y_rail]}] [expr {$width - $x_row}] [expr {[dict get $rows xrwl] + 2.90}]
     rect metal2 [expr {$x_vss - 0.10}] 0 [expr {$x_vss + 0.10}] $height
     rect metal2 [expr {$x_vdd - 0.10}] 0 [expr {$x_vdd + 0.10}] $height
     dict for {row y} $rows {

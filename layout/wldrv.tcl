@@ -7,7 +7,7 @@
 # stands 1.00 um after b. Returns the x of each input pad and of the outputs.
 # An inverter NMOS wider than the NAND's pushes the gap and the PMOS up, and
 # its gates are then joined above its own diffusion.
-proc nand_row {x_b n_width p_widths height {driver {}}} {
+proc nand_row {x_b n_width p_widths height {driver {}} {stacked 0}} {
     set three [expr {[llength $p_widths] == 3}]
     set x_a [expr {$x_b - 0.44}]
     set x_c [expr {$x_b + 1.00}]
@@ -21,14 +21,19 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
     # NMOS bottoms and PMOS tops line up. The gap holds the gate contacts and
     # keeps the kit's PMOS well, which reaches 0.31 um below its diffusion,
     # 0.34 um from the NMOS.
-    set n_bottom 0.20
+    # A row that is stacked upside down on its neighbours keeps its NMOS
+    # poly ends 0.13 um and its rail contacts 0.095 um from the edges, half
+    # the poly and mcon spacings, on rails 0.30 um wide.
+    set n_bottom [expr {$stacked ? 0.26 : 0.20}]
+    set edge [expr {$stacked ? 0.095 : 0.045}]
+    set rail [expr {$stacked ? 0.30 : 0.26}]
     set n_top [expr {$n_bottom + $n_width}]
     set gap_bottom [expr {$n_bottom + [tcl::mathfunc::max $n_width {*}[lrange $driver 0 0]]}]
     set p_tallest [tcl::mathfunc::max {*}$p_widths {*}[lrange $driver 1 1]]
     set p_top [expr {$gap_bottom + 0.66 + $p_tallest}]
     set y_gate [expr {$n_top + 0.28}]
     set y_drive_gate [expr {$gap_bottom + 0.28}]
-    set y_rail [expr {$height - 0.26}]
+    set y_rail [expr {$height - $rail}]
     set n_centre [expr {$n_bottom + $n_width / 2.0}]
 
     # pull-down stack, c next to the output
@@ -50,11 +55,11 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
     # taps
     rect psd [expr {$x_tap - 0.095}] 0.30 [expr {$x_tap + 0.095}] 0.71
     rect psc [expr {$x_tap - 0.085}] 0.42 [expr {$x_tap + 0.085}] 0.59
-    rect li [expr {$x_tap - 0.085}] 0.045 [expr {$x_tap + 0.085}] 0.67
+    rect li [expr {$x_tap - 0.085}] $edge [expr {$x_tap + 0.085}] 0.67
     set y_ntap [expr {$p_top - 0.35}]
     rect nsd [expr {$x_tap - 0.095}] [expr {$y_ntap - 0.205}] [expr {$x_tap + 0.095}] [expr {$y_ntap + 0.205}]
     rect nsc [expr {$x_tap - 0.085}] [expr {$y_ntap - 0.085}] [expr {$x_tap + 0.085}] [expr {$y_ntap + 0.085}]
-    rect li [expr {$x_tap - 0.085}] [expr {$y_ntap - 0.165}] [expr {$x_tap + 0.085}] [expr {$height - 0.045}]
+    rect li [expr {$x_tap - 0.085}] [expr {$y_ntap - 0.165}] [expr {$x_tap + 0.085}] [expr {$height - $edge}]
 
     # gates through the gap, each with its contact beside the line
     set lines [list $x_b [expr {$p_top - $p_b}] $x_c [expr {$p_top - $p_c}]]
@@ -121,12 +126,12 @@ proc nand_row {x_b n_width p_widths height {driver {}}} {
         dict set pads y_drain $n_centre
     }
     foreach x $vdd_strips {
-        rect li [expr {$x - 0.085}] [expr {$p_top - 0.02}] [expr {$x + 0.085}] [expr {$height - 0.04}]
-        via mcon [expr {$x - 0.085}] [expr {$height - 0.21}] [expr {$x + 0.085}] [expr {$height - 0.04}]
+        rect li [expr {$x - 0.085}] [expr {$p_top - 0.02}] [expr {$x + 0.085}] [expr {$height - $edge}]
+        via mcon [expr {$x - 0.085}] [expr {$height - $edge - 0.17}] [expr {$x + 0.085}] [expr {$height - $edge}]
     }
     foreach x $vss_strips {
-        rect li [expr {$x - 0.085}] 0.045 [expr {$x + 0.085}] [expr {$n_bottom + 0.02}]
-        via mcon [expr {$x - 0.085}] 0.045 [expr {$x + 0.085}] 0.215
+        rect li [expr {$x - 0.085}] $edge [expr {$x + 0.085}] [expr {$n_bottom + 0.02}]
+        via mcon [expr {$x - 0.085}] $edge [expr {$x + 0.085}] [expr {$edge + 0.17}]
     }
     dict set pads out $x_out
     dict set pads y_gate $y_gate
@@ -139,7 +144,7 @@ proc draw_wldrv {} {
     load wldrv
     set height 2.90
     set width 4.70
-    set pads [nand_row 1.58 0.64 {0.42 0.42 0.64} $height {0.63 0.75}]
+    set pads [nand_row 1.58 0.64 {0.42 0.42 0.84} $height {0.78 0.75} 1]
 
     # wl leaves on metal1 at the bitcell's wordline height
     set x_drain [dict get $pads drain]
@@ -148,7 +153,7 @@ proc draw_wldrv {} {
 
     # The vdd rail stops short of the right edge, where the bitcell's vss rail
     # lies at the same height.
-    pin vss m1 0 0 $width 0.26
+    pin vss m1 0 0 $width [expr {$height - [dict get $pads y_rail]}]
     pin vdd m1 0 [dict get $pads y_rail] [expr {$width - 0.30}] $height
 
     set y [dict get $pads y_gate]

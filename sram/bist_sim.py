@@ -1,4 +1,4 @@
-"""Command bench bist_sim: the March C- controller's self-checking bench and its reset and start test under Icarus."""
+"""Command bench bist_sim: the March C- controller's self-checking bench, its reset and start test and its run against the macro's Verilog view under Icarus."""
 
 import argparse
 import os
@@ -15,6 +15,8 @@ BENCHES = (
     ("mbist_tb", ("rtl/mbist.sv", "tb/sram_array.sv", "tb/mbist_tb.sv"), ("failures",)),
     ("mbist_reset_tb", ("rtl/mbist.sv", "tb/sram_array.sv", "tb/mbist_reset_tb.sv"),
      ("unknown_outputs", "control_failures")),
+    ("mbist_view_tb", ("rtl/mbist.sv", "views/sram16x16.sv", "tb/phase_generator.sv", "tb/mbist_view_tb.sv"),
+     ("view_failures", "view_input_violations", "view_violations_detected")),
 )
 
 

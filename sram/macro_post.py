@@ -59,8 +59,8 @@ def read_waves(path):
 
 def read_snapshots(path, times):
     """Voltage of every storage node at each time (ns), from a first line 'storage', then for each time a line
-    'time seconds' and lines of 'node volts'. The node names are those of the schematic or of the extracted
-    netlists, whichever the deck saved."""
+    'time seconds' and lines of 'node volts'. The node names are those of any naming in stimulus.NETLISTS,
+    whichever the deck saved."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} is missing: the deck did not write its storage snapshot")
@@ -430,6 +430,8 @@ def figures(bench_name, folder, vdd):
         found["self_timed_array_mw"] = array
     elif bench_name == "standby":
         found["i_array_ua"] = array_current(waves, bench)
+    elif bench_name == "macro_rw":
+        found["bit_errors"] = bit_errors(waves, bench, vdd)
     found["midrail_nodes"] = midrail_nodes(snapshots[0], vdd)
     if len(snapshots) > 1:
         found["self_timed_midrail_nodes"] = midrail_nodes(snapshots[1], vdd)

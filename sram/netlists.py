@@ -51,10 +51,10 @@ def top_text():
         "* row decoder",
         f"xdec a0 a1 a2 a3 wl_en close_b en_row {_wordlines()} vdd vss rowdec",
         "",
-        "* replica column, between the decoder and column 0",
+        "* replica column, on the far side of the decoder from the columns",
         "xrep en_row pch_b sae self_timed sen_replica close_b vdd vdd_array vss replica",
         "",
-        "* columns, column 0 next to the replica and column 15 farthest from it",
+        "* columns, column 0 next to the decoder and column 15 farthest from it",
     ]
     for bit in range(BITS):
         lines += [f"xcol{bit} {_wordlines()}",

@@ -1,4 +1,4 @@
-"""Tests of the bist_sim command bench: summary parsing, tool errors and a real run of both benches."""
+"""Tests of the bist_sim command bench: summary parsing, tool errors and a real run of every bench."""
 
 import shutil
 import subprocess
@@ -25,12 +25,29 @@ control_failures = 2
 tb/mbist_reset_tb.sv:190: $finish called at 17161000 (1ps)
 """
 
+VIEW_LOG = """sram16x16: a1 changed while pch_b was high at 13334.000 ns
+sram16x16: a1 changed while pch_b was high at 13337.000 ns
+detected: a1 moved in a read, 2 input violations counted, fail x
+view_failures = 0
+view_input_violations = 0
+view_violations_detected = 2
+tb/mbist_view_tb.sv:193: $finish called at 19421000 (1ps)
+"""
+
 
 def test_summary_of_good_logs():
     assert bist_sim.summary(BENCH_LOG, "failures") == 2
     assert bist_sim.summary(RESET_LOG, "unknown_outputs") == 1
     assert bist_sim.summary(RESET_LOG, "control_failures") == 2
     assert bist_sim.summary("failures = 0\n", "failures") == 0
+    assert bist_sim.summary(VIEW_LOG, "view_failures") == 0
+    assert bist_sim.summary(VIEW_LOG, "view_input_violations") == 0
+    assert bist_sim.summary(VIEW_LOG, "view_violations_detected") == 2
+
+
+def test_view_summary_is_not_failures():
+    with pytest.raises(bist_sim.BenchError, match="no summary line"):
+        bist_sim.summary(VIEW_LOG, "failures")
 
 
 def test_failure_lines_are_not_the_summary():
@@ -84,7 +101,7 @@ def test_no_folder_fails(monkeypatch, capsys):
 
 def project_copy(tmp_path, monkeypatch):
     root = tmp_path / "project"
-    for folder in ("rtl", "tb"):
+    for folder in ("rtl", "tb", "views"):
         shutil.copytree(ROOT / folder, root / folder)
     monkeypatch.setattr(bist_sim, "ROOT", root)
     return root
@@ -125,10 +142,12 @@ def test_reset_bench_without_control_summary_fails(tmp_path, monkeypatch, capsys
     assert captured.out == ""
 
 
-def test_both_benches_pass(tmp_path):
+def test_every_bench_passes(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sram.bist_sim", "--out", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0", "control_failures = 0"]
-    assert (tmp_path / "mbist_tb.log").is_file()
-    assert (tmp_path / "mbist_reset_tb.log").is_file()
+    assert done.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0", "control_failures = 0",
+                                        "view_failures = 0", "view_input_violations = 0",
+                                        "view_violations_detected = 2"]
+    for top in ("mbist_tb", "mbist_reset_tb", "mbist_view_tb"):
+        assert (tmp_path / f"{top}.log").is_file()

@@ -400,6 +400,44 @@ def test_midrail_count_of_the_self_timed_window_is_its_own(tmp_path):
     assert (found["midrail_nodes"], found["self_timed_midrail_nodes"]) == (0, 2)
 
 
+# macro_rw
+
+def macro_rw_folder(folder, columns=None, snapshot=None, later=None):
+    bench = stimulus.BENCHES["macro_rw"]
+    write_waves(folder, columns or douts(bench))
+    write_snapshot(folder, bench, snapshot, netlist="flat", later=later)
+
+
+def test_clean_macro_rw_has_no_errors(tmp_path):
+    macro_rw_folder(tmp_path)
+    assert macro_post.figures("macro_rw", tmp_path, VDD) == {"bit_errors": 0, "midrail_nodes": 0,
+                                                              "self_timed_midrail_nodes": 0}
+
+
+@pytest.mark.parametrize("cycle", [2, 3, 4, 5])
+def test_macro_rw_counts_a_late_bit_in_either_mode(tmp_path, cycle):
+    bench = stimulus.BENCHES["macro_rw"]
+    macro_rw_folder(tmp_path, douts(bench, lambda at, bit, up: 9.45 if (bit, at) == (11, cycle) else 1.5))
+    assert macro_post.figures("macro_rw", tmp_path, VDD)["bit_errors"] == 1
+
+
+def test_macro_rw_counts_every_bit_of_a_word_never_written(tmp_path):
+    # dout keeps its first word 0xAAAA, which is right only in the reads of word 10
+    bench = stimulus.BENCHES["macro_rw"]
+    stuck = {f"dout{bit}": ([0.0, stimulus.stop_time(bench)], [VDD * ((0xAAAA >> bit) & 1)] * 2)
+             for bit in range(stimulus.BITS)}
+    macro_rw_folder(tmp_path, stuck)
+    assert macro_post.figures("macro_rw", tmp_path, VDD)["bit_errors"] == 2 * 2 * stimulus.BITS
+
+
+def test_macro_rw_reads_flat_names_in_its_snapshot(tmp_path):
+    nodes = stimulus.storage_nodes("flat")
+    assert "xmem.xcol0_q0" in nodes
+    macro_rw_folder(tmp_path, snapshot={nodes[0]: 0.5 * VDD}, later={nodes[-1]: 0.4 * VDD, nodes[7]: 0.6 * VDD})
+    found = macro_post.figures("macro_rw", tmp_path, VDD)
+    assert (found["midrail_nodes"], found["self_timed_midrail_nodes"]) == (1, 2)
+
+
 # power and standby
 
 def test_power_is_averaged_over_each_window_only(tmp_path):
@@ -507,6 +545,13 @@ def test_garbled_waves_exit_non_zero(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     done = run_post("pattern", tmp_path)
     assert done.returncode != 0 and "not numbers" in done.stderr
+
+
+def test_post_prints_the_figures_of_macro_rw(tmp_path):
+    macro_rw_folder(tmp_path)
+    done = run_post("macro_rw", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["bit_errors = 0", "midrail_nodes = 0", "self_timed_midrail_nodes = 0"]
 
 
 def test_bad_supply_or_bench_name_exits_non_zero(tmp_path):

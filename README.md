@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and one column and the replica column are drawn in Magic and simulated, extracted, in the macro (the column in all 16 places). The macro reads in two modes, chosen by its self_timed pin: timed by each sense amplifier's own delay chain, or self-timed by a replica bitline. The macro's main figure is read static noise margin.
+sram16x16 is a 256-bit single-port 6T SRAM macro (16 words of 16 bits) on SKY130, for a processor's register and scratch store. It runs from 1.5 to 1.95 V, from -40 to 125 C, at 50 MHz. Every leaf block is hand-written SPICE on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), the column and top level are regular netlists of them, and the whole macro is drawn in Magic: one column, the replica column and the row decoder, each simulated extracted in the macro benches (the column in all 16 places), and the whole macro assembled from them by abutment, with its GDS, LEF, SPICE and Verilog views. The macro reads in two modes, chosen by its self_timed pin: timed by each sense amplifier's own delay chain, or self-timed by a replica bitline. The macro's main figure is read static noise margin.
 
 The bitcell comes from an iso-area sizing study that trades cell ratio against pull-up ratio and judges yield by cell sigma. The chosen cell has a 0.50 um pass gate, a 0.63 um pull-down and a 0.42 um pull-up (cell ratio 1.26, pull-up ratio 0.84). The study's footprint estimate was 3.17 um2 under dense rules, and the drawn cell, under ordinary logic rules, is 4.80 x 2.90 um (13.92 um2). Why these ratios suit this kit is in [doc/sizing_study.rst](doc/sizing_study.rst). Every other block is plain.
 
@@ -34,11 +34,14 @@ With self_timed low the macro is the specification's design: each sense amplifie
 | wdrv | cells/wdrv.spice | we buffer, din inverter, NMOS pull-down stacks |
 | senseamp | cells/senseamp.spice | PMOS isolation, latch with NMOS tail, sae-to-sen delay chain held idle in self-timed mode, sen taken from the chain or from sen_replica, sen-gated NAND output latch, dout driver |
 | predec, wldrv | cells/predec.spice, cells/wldrv.spice | 2-to-4 predecoder, NAND3 and wordline driver |
-| rowdec | cells/rowdec.spice | level above the predecoders and drivers, with the wl_en buffer whose first stage is a NAND2 of wl_en and close_b, en_row brought out, and estimated wire capacitance (the decoder is not drawn) |
+| rowdec | cells/rowdec.spice | level above the predecoders and drivers, with the wl_en buffer whose first stage is a NAND2 of wl_en and close_b, and en_row brought out |
 | replica | cells/replica.spice | replica wordline driver and its load, 6 replica cells and 10 dummy cells on rbl with a real column's precharge, write driver and sense amplifier (all idle), the detector, the sen_replica driver and the close_b NAND3 |
 | column, sram16x16 | cells/column.spice, cells/sram16x16.spice | levels above, typed out by sram/netlists.py (`python3 -m sram.netlists --out cells`); the sign-off holds them equal to a fresh type-out |
 | column layout | layout/column.tcl, with layout/bitcell.tcl, precharge.tcl, wdrv.tcl, senseamp.tcl and lib.tcl | Magic Tcl that draws the column from the kit's device generators (`make layout`, GDS in build/gds) |
 | replica layout | layout/replica.tcl, with layout/replica_logic.tcl and wldrv.tcl | the replica column, drawn in the same manner from the column's blocks and its own logic block, with the wordline driver at the bitcell's row pitch |
+| decoder layout | layout/rowdec.tcl | the predecoders and the wl_en buffer under the array, and 16 wordline drivers stacked at the row pitch |
+| macro layout | layout/sram16x16.tcl | the replica column, the decoder and the 16 columns placed by abutment, the pin strip, the supply pins and the LEF |
+| Verilog view | views/sram16x16.sv | the macro's pins with the datasheet's read timing and a count of input changes that the macro does not allow |
 | margin model | sram/model.py, sram/model_bench.py | response surfaces of both read lobes and both write trip points over the six threshold deviations, fitted at each corner and checked on the transistors (the model bench) |
 | self-test | rtl/mbist.sv, with tb/ and flow/mbist/ | March C- controller, its behavioural array and benches (Icarus), and its run through the stock OpenROAD flow on sky130hd |
 
@@ -82,7 +85,16 @@ The latch pairs of the sense amplifier (isolation, latch, restoring and detector
 
 The same bench measures the total load of each bitline and of one column's share of a wordline (wire, junctions and gates) by small-signal admittance at 100 MHz, in the read state with every cell holding 1 and din low. A bitline is 22 to 32 fF, against the 40 fF that the plan's energy and split budgets assumed, and a wordline takes 2.4 to 2.7 fF a column, so 38 to 43 fF across the 16 columns, against the plan's 40 fF. Extraction gives the same wire capacitance at every corner. The figures are from the column_caps runs of the CI run named under Results (build/signoff/column/spec/column_caps).
 
-`make layout-plot` renders the column, the replica column and the bitcell to doc/layout_column.png, doc/layout_replica.png and doc/layout_bitcell.png with layout/plot.py.
+The row decoder (layout/rowdec.tcl) is 7.60 um wide and as tall as the column. Under the array it holds the wl_en buffer and the two predecoders, as gate rows that carry the column's metal3 phase and supply lines straight across. Above, a wordline driver stands on each bitcell row, upside down on every other row as the bitcells are, and its wordline meets column 0's at the array's edge. The eight predecoded lines and en_row run up on metal2 beside the drivers.
+
+The whole macro (layout/sram16x16.tcl) is assembled by abutment from the GDS of the blocks: from the left the replica column, the decoder and the 16 columns, every odd column mirrored. The replica stands on the far side of the decoder, because the wordlines cannot cross its own rows at this pitch (doc/design_notes.rst). A 1.2 um strip under the replica and the decoder carries en_row and close_b between them and brings the address, wl_en, din and dout pins to the bottom edge. The phase pins are on the metal3 lines at the right edge, and the supply pins are every column's vdd and vss straps (metal4, bottom edge) and vdd_array strap (metal3, top edge). The macro is 89.20 x 112.36 um (10,023 um2, 39.2 um2 a bit). It passes DRC in the kit's KLayout deck and Magic's full rules, LVS against cells/sram16x16.spice and the LEF check in signoff/macro.toml.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| row decoder | 7.60 x 80.91 | 614.92 |
+| whole macro | 89.20 x 112.36 | 10,023 |
+
+`make layout-plot` renders the whole macro, the column, the replica column, the decoder and the bitcell to doc/layout_macro.png, doc/layout_column.png, doc/layout_replica.png, doc/layout_rowdec.png and doc/layout_bitcell.png with layout/plot.py.
 
 ## Results
 
@@ -192,9 +204,10 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the column and its blocks, and the replica column with its wordline driver, into build/gds (Magic, a few seconds, logs in build/gds/magic.log and replica.log) |
+| `make layout` | draws the column and its blocks, the replica column with its wordline driver, the decoder and the whole macro with its LEF into build/gds (Magic, a few seconds, logs in build/gds/magic.log, replica.log, rowdec.log and sram16x16.log) |
+| `make views` | the whole macro's views for an SoC into build/views: sram16x16.gds and sram16x16.lef from the drawn macro, sram16x16.spice (every block's subcircuit) and sram16x16.sv (the Verilog view); the datasheet's section on layout and views says how to use them |
 | `make weak-cell` | extracts the column (`signoff extract`) and writes build/generated/weak_cell.spice, the alter lines that make word 3's cell in the last column the weak read cell, with the device names of that extraction (sram/weak_cell.py) |
-| `make layout-plot` | small PNG views of the column, the replica column and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
+| `make layout-plot` | small PNG views of the whole macro, the column, the replica column, the decoder and the bitcell in doc/, with the Python that has the klayout module (`$PYTHON_EXE`) |
 | `make datasheet` | the datasheet's curves in doc/ (sram/datasheet.py), from the folders of the last `make signoff` in build/signoff/sram16x16 |
 | `make stimulus` | types out the macro benches' stimulus, initial images and node names into benches/generated from sram/stimulus.py |
 | `make netlists` | types out the column and top netlists into build/netlists for the sign-off's rebuilt check |
@@ -207,7 +220,7 @@ Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff
 
 ## Open items
 
-Every row and part of the specification is built and met, and so is every row of the self-timed mode and of the write cell sigma. signoff/pending lists what is still open: the parts of the whole drawn macro (the decoder's layout at the row pitch, the assembly of decoder, replica and 16 columns, its LEF, GDS and Verilog views, and its planted layout fault), and the sense amplifier held off the bitlines in writes with the first reads after power-up, which are not built yet. What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
+Every row and part of the specification is built and met, and so is every row of the self-timed mode, of the write cell sigma and of the whole drawn macro. signoff/pending lists what is still open: the sense amplifier held off the bitlines in writes, and the first reads after power-up, which are not built yet. What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
 
 ## Documents
 
@@ -218,7 +231,7 @@ Every row and part of the specification is built and met, and so is every row of
 | doc/design_review.rst | the plan's review cases and what covers each |
 | doc/design_notes.rst | design failures met, with cause and fix, and the read path's tracking by corner |
 | doc/crossings.rst | each block's shortest bench at the supply and temperature crossings (generated by `make crossings`) |
-| doc/layout_column.png, doc/layout_replica.png, doc/layout_bitcell.png | the drawn column, replica column and bitcell (generated by `make layout-plot`) |
+| doc/layout_macro.png, doc/layout_column.png, doc/layout_replica.png, doc/layout_rowdec.png, doc/layout_bitcell.png | the whole drawn macro, the column, the replica column, the decoder and the bitcell (generated by `make layout-plot`) |
 | doc/datasheet_*.png | the datasheet's curves (generated by `make datasheet`) |
 
 The study follows Section IV of "Performance and Area Scaling Benefits of FD-SOI Technology for 6-T SRAM Cells at the 22-nm Node" (C. Shin et al., IEEE Transactions on Electron Devices, 2010). The margin model's central composite design and second-order response surfaces follow Chapter 5 of "Performance of SRAM with Nanoscale Transistors" (C.-S. Lu, master's thesis, National Chiao Tung University, 2006).
