@@ -116,6 +116,30 @@ Wordline still open when the write driver let go
    costs 26 fJ a cycle at tt. A long-channel pull-down in the we buffer, tried
    first, moved we by only 0.01 to 0.04 ns.
 
+Wordline closing late on the drawn decoder
+   With the drawn decoder in the macro benches, the write's wordline fell to
+   10 % after the write driver's local we fell to 90 %, by 0.023 ns at ss,
+   1.5 V, -40 C and 0.030 ns at 125 C, against the 0.08 ns row that the
+   schematic decoder had met with 0.130 ns (read_access at ss with
+   ``--samples 0``, 2026-12-26). On the decoder alone (a copy of decoder_rw's
+   ss, 125 C deck with the extracted column as load, measured from wl_en's
+   fall to wl5 at 10 %), the time went from 558 to 709 ps: en_row carries
+   24.4 fF of wire where the estimate was 6 fF, 3.3 fF of it coupled to the
+   16 sel_b nodes that rise as it falls, and each sel_b carries 1.3 fF of
+   wire. Devices added in parallel in that copy gave 38 ps for 1.0 um more on
+   en_row's NMOS, 47 ps for 0.9 um more on the NAND2's wl_en PMOS, and
+   together with the NAND3's wl_en PMOS at 0.84 and the driver's NMOS at 1.56
+   um, 155 ps (554 ps). Those sizes are now in cells/rowdec.spice,
+   cells/wldrv.spice and both layouts; the buffer row grew by 1.12 um inside
+   the decoder's bottom region, and the driver kept its 2.90 um row once its
+   fingers were 0.78 rather than 0.80 um (met1.2 against the vdd rail). The
+   wordline now closes 0.118 ns ahead at ss, 125 C and at least 0.145 ns
+   elsewhere, and it rises about 60 ps later, so the chain's read access at
+   ss, -40 C is 5.05 ns and the self-timed one 3.78 ns (read_access at every
+   corner with ``--samples 0``, 2026-12-26). The replica's driver is the same
+   cell, so the replica wordline still trails the read wordline (0.135 ns at
+   ff, 125 C).
+
 Macro benches
 -------------
 
