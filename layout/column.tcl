@@ -125,11 +125,7 @@ via mcon $x1 [expr {$base(xwd) + $y1}] $x2 [expr {$base(xwd) + $y2}]
 probe xwd_we_gate [list metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.115}] [expr {$x2 + 0.06}] [expr {$y2 + 0.115}]] $base(xwd)
 
 # checks and output
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
+set errors [full_drc column]
 puts "column: [format %.2f $pitch] x [format %.2f $top] um, Magic DRC errors: $errors"
 file mkdir build/gds
 foreach cell {bitcell precharge wdrv senseamp column} {

@@ -153,3 +153,49 @@ proc place_block {top_cell cell name y {flipped 0}} {
     select clear
     return [expr {$top - $bottom}]
 }
+
+# From here on every pin is also recorded under the cell named in ::drawing,
+# so that a script can read a block's metal3 lines as drawn at this run.
+proc record_pins {} {
+    rename ::pin ::plain_pin
+    proc ::pin {name layer x1 y1 x2 y2} {
+        lappend ::pins($::drawing) [list $name $layer $x1 $y1 $x2 $y2]
+        plain_pin $name $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# each block drawn by its draw_ proc, as a dict of what each returned
+proc draw_blocks {cells} {
+    set drawn {}
+    foreach cell $cells {
+        set ::drawing $cell
+        set ::pins($cell) {}
+        dict set drawn $cell [draw_$cell]
+    }
+    return $drawn
+}
+
+# {name y1 y2} of each metal3 pin that a block drew
+proc metal3_lines {cell} {
+    set lines {}
+    foreach record $::pins($cell) {
+        lassign $record name layer x1 y1 x2 y2
+        if {$layer in {metal3 m3 met3}} {
+            lappend lines [list $name $y1 $y2]
+        }
+    }
+    return $lines
+}
+
+# Magic's full rules over the loaded cell: prints each rule broken and
+# returns the count of errors
+proc full_drc {name} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "$name DRC: $why ([llength $boxes])"
+    }
+    return [drc list count total]
+}

@@ -14,31 +14,10 @@ set pitch 4.80
 set rows 16
 set replica_rows 6
 
-# Every pin that a block draws is recorded, so that the metal3 lines of the
-# sense amplifier and the write driver are read as drawn at this run.
-rename pin plain_pin
-proc pin {name layer x1 y1 x2 y2} {
-    lappend ::pins($::drawing) [list $name $layer $x1 $y1 $x2 $y2]
-    plain_pin $name $layer $x1 $y1 $x2 $y2
-}
-
-proc metal3_lines {cell} {
-    set lines {}
-    foreach record $::pins($cell) {
-        lassign $record name layer x1 y1 x2 y2
-        if {$layer in {metal3 m3 met3}} {
-            lappend lines [list $name $y1 $y2]
-        }
-    }
-    return $lines
-}
-
-# blocks
-foreach cell {senseamp wdrv precharge bitcell wldrv} {
-    set ::drawing $cell
-    set ::pins($cell) {}
-    set probes($cell) [draw_$cell]
-}
+# Pins are recorded, so that the metal3 lines of the sense amplifier and the
+# write driver are read as drawn at this run.
+record_pins
+array set probes [draw_blocks {senseamp wdrv precharge bitcell wldrv}]
 
 # instance of a block in the replica, upside down if flipped
 proc place {cell name y {flipped 0}} {
@@ -208,15 +187,8 @@ foreach net {hold holdb} {
 }
 
 # checks and output
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
+set errors [full_drc replica]
 puts "replica: [format %.2f $pitch] x [format %.2f $top] um, logic [format %.2f $logic_height] um, Magic DRC errors: $errors"
-foreach {why boxes} [drc listall why] {
-    puts "replica DRC: $why ([llength $boxes])"
-}
 file mkdir build/gds
 foreach cell {wldrv replica} {
     load $cell

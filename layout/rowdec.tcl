@@ -17,27 +17,16 @@ set width 7.60
 
 # The column's blocks are drawn only to read their heights and the metal3
 # lines that cross the decoder at the same heights.
-rename pin plain_pin
-proc pin {name layer x1 y1 x2 y2} {
-    lappend ::pins($::drawing) [list $name $layer $x1 $y1 $x2 $y2]
-    plain_pin $name $layer $x1 $y1 $x2 $y2
-}
-foreach cell {senseamp wdrv precharge bitcell wldrv} {
-    set ::drawing $cell
-    set ::pins($cell) {}
-    set pads($cell) [draw_$cell]
-}
-rename pin {}
-rename plain_pin pin
+record_pins
+array set pads [draw_blocks {senseamp wdrv precharge bitcell wldrv}]
+set ::drawing rowdec
 
 set lines {}
 set array_base 0
 foreach cell {senseamp wdrv precharge} {
-    foreach record $::pins($cell) {
-        lassign $record name layer x1 y1 x2 y2
-        if {$layer in {metal3 m3 met3}} {
-            lappend lines [list $name [expr {$array_base + $y1}] [expr {$array_base + $y2}]]
-        }
+    foreach line [metal3_lines $cell] {
+        lassign $line name y1 y2
+        lappend lines [list $name [expr {$array_base + $y1}] [expr {$array_base + $y2}]]
     }
     lassign [frame $cell] bottom top
     set array_base [expr {$array_base + $top - $bottom}]
@@ -476,15 +465,8 @@ foreach {name x} [list a0 [low_x 3] a1 [low_x 2] a2 [line_x 2] a3 [line_x 0] \
 }
 
 # checks and output
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
+set errors [full_drc rowdec]
 puts "rowdec: [format %.2f $width] x [format %.2f $top] um, Magic DRC errors: $errors"
-foreach {why boxes} [drc listall why] {
-    puts "rowdec DRC: $why ([llength $boxes])"
-}
 file mkdir build/gds
 gds write build/gds/rowdec.gds
 quit -noprompt

@@ -144,15 +144,8 @@ for {set bit 0} {$bit < $columns} {incr bit} {
 
 # checks and output
 load sram16x16
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
+set errors [full_drc sram16x16]
 puts "sram16x16: [format %.2f [expr {$right}]] x [format %.2f [expr {$y0 + $replica_height}]] um, Magic DRC errors: $errors"
-foreach {why boxes} [drc listall why] {
-    puts "sram16x16 DRC: $why ([llength $boxes])"
-}
 gds write build/gds/sram16x16.gds
 
 # The LEF is written here, because the pins' direction and use live in the
