@@ -15,13 +15,12 @@ A March C- self-test controller (rtl/mbist.sv) comes with the macro. It is
 described at the end of this page.
 
 Unless a figure names another run, it comes from the clean-clone CI run of
-commit 7ef8b65 on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
+commit 6fcc460 on 2026-12-26 (``bash .ci/run``, which runs ``signoff run`` on
 every configuration), and every value is in that run's
-build/signoff/sram16x16/spec/values.csv. The curves were drawn by ``make
-datasheet`` from the CI run of commit 9cbeccc, whose figures in the results
-table below are the same. The Source column
+build/signoff/NAME/spec/values.csv. The curves were drawn by ``make
+datasheet`` from the folders of that run. The Source column
 says whether a figure comes from the schematic, from the drawn and extracted
-column and replica column, or from the margin model.
+column, replica column and decoder, or from the margin model.
 
 Pins
 ----
@@ -189,65 +188,77 @@ Results
      - schematic sense amplifier
    * - read access, clock edge to dout, ss, 1.5 V, both ends
      - at most 6 ns
-     - 5.03 ns
+     - 5.05 ns
      - ss, -40 C
-     - extracted column
+     - extracted column, replica and decoder
    * - the same, self-timed
      - at most 6 ns
-     - 3.58 ns
+     - 3.78 ns
      - ss, -40 C
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - checkerboard and inverse at 50 MHz, bit errors, each mode
      - 0
      - 0
      - every corner
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - power, reads and writes alternating, tt, 1.8 V, 27 C
      - at most 0.3 mW
-     - 0.291 mW
+     - 0.293 mW
      - tt
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - the same, self-timed
      - at most 0.3 mW
-     - 0.295 mW
+     - 0.299 mW
      - tt
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - array standby current, ff, 1.95 V, 125 C (stretch)
      - at most 5 uA
      - 4.17 uA
      - ff
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - latch split at sense enable, last column, every corner, both ends
      - at least 100 mV
-     - 527 mV
+     - 543 mV
      - sf, -40 C
-     - extracted column
+     - extracted column, replica and decoder
    * - the same, self-timed
      - at least 100 mV
-     - 494 mV
+     - 480 mV
      - sf, -40 C
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - the same, self-timed, reading a cell 4.5 kit sigma weaker in read
        current
      - at least 100 mV
-     - 473 mV
+     - 459 mV
      - sf, -40 C
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - replica wordline behind the read wordline, both at half swing
      - at least 0 ns
-     - 0.139 ns
+     - 0.135 ns
      - ff, 125 C
-     - extracted replica
+     - extracted column, replica and decoder
    * - sen behind sen_replica, both at half swing, self-timed
      - at most 0.35 ns
-     - 0.280 ns
+     - 0.277 ns
      - ss, -40 C
-     - extracted column and replica
+     - extracted column, replica and decoder
    * - local we at 90 % after the wordline at 10 %, writes in both modes
      - at least 0.08 ns
-     - 0.130 ns
+     - 0.118 ns
      - ss, 125 C
-     - extracted column
+     - extracted column, replica and decoder
+   * - whole drawn macro alone: two words written over their inverses and
+       read in both modes at 50 MHz, bit errors
+     - 0
+     - 0
+     - every corner at its own temperature
+     - flat extraction of the whole macro
+   * - decoder alone: wordlines wrong over all 16 addresses, wl_en high and
+       low
+     - 0
+     - 0
+     - every corner, both ends
+     - extracted decoder, wordlines loaded by 16 extracted columns
    * - model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V
      - at most 10 mV
      - 0.13 mV
@@ -268,16 +279,32 @@ Results
      - 0
      -
      - RTL
+   * - the controller on the Verilog view in each mode: failures, and
+       input changes counted in the clean runs
+     - 0
+     - 0 and 0
+     -
+     - RTL and Verilog view
+   * - the same, input changes counted for the planted address change
+     - at least 1
+     - 2
+     -
+     - RTL and Verilog view
    * - self-test controller, setup and hold slack at 50 MHz, 5 % derate
      - at least 0 ns
      - 1.51 and 0.155 ns
      - slow and fast corners
      - routed controller
 
-The decoder is not drawn, so the macro benches run the drawn column, extracted
-with its wire capacitance, in all 16 places, and the drawn replica column,
-also extracted, beside the schematic decoder with estimated wire loads. The README lists every row with its run and the figures
-of the schematic column beside the extracted ones.
+The macro benches run the drawn column, extracted with its wire capacitance,
+in all 16 places, with the drawn replica column and the drawn decoder, also
+extracted, under the top netlist. The whole drawn macro is judged on its own
+flat extraction by macro_function: a write and read of two words over their
+inverses in both modes at 50 MHz, at each corner's own temperature, with no
+bit wrong. The decoder alone, extracted and loaded on every wordline by 16
+extracted columns' load, raises each address's own wordline and no other
+(decoder_function, every corner, both ends). The README lists every row with
+its run.
 
 Bitcell
 -------
@@ -514,13 +541,13 @@ Read access
 .. image:: datasheet_read_access.png
    :alt: clock, wordlines, replica wordline, bitlines, latch nodes, sen, sen_replica and dout of bit 15 during two reads in each mode at ss, -40 C
 
-Two reads in each mode at ss, -40 C, 1.5 V, on the extracted column and
-replica (the read_access bench of the same run). Word 5 holds 0x5555 and word
+Two reads in each mode at ss, -40 C, 1.5 V, on the extracted column, replica
+and decoder (the read_access bench of the same run). Word 5 holds 0x5555 and word
 10 holds 0xAAAA, so dout15 turns both ways. In chain mode the bitline falls
 fully before the sense amplifier fires, because the delay chain is long at
-this corner, and dout is valid 5.03 ns after the rising edge at worst. In
+this corner, and dout is valid 5.05 ns after the rising edge at worst. In
 self-timed mode sen follows sen_replica, the wordline closes soon after, and
-dout is valid after 3.58 ns.
+dout is valid after 3.78 ns.
 
 The table gives the read path of the last column (column 15) at every corner,
 at the corner's own supply and both temperature ends, from the same run. Each
@@ -543,109 +570,109 @@ self-timed.
      - sen to dout, chain (ns)
      - sen to dout, self-timed (ns)
    * - tt, 1.8 V, -40 C
-     - 2.44
-     - 1.94
-     - 1.14
-     - 0.64
-     - 849
-     - 751
-     - 743
-     - 0.60
+     - 2.43
+     - 2.06
+     - 1.00
+     - 0.63
+     - 867
+     - 742
+     - 710
+     - 0.58
      - 0.59
    * - tt, 1.8 V, 125 C
-     - 2.47
-     - 1.92
-     - 1.29
-     - 0.64
-     - 1044
-     - 862
-     - 807
-     - 0.47
+     - 2.50
+     - 2.03
+     - 1.16
+     - 0.62
+     - 1045
+     - 841
+     - 765
+     - 0.50
      - 0.57
    * - ss, 1.5 V, -40 C
-     - 5.03
-     - 3.58
-     - 2.67
-     - 1.29
-     - 573
-     - 525
-     - 497
+     - 5.05
+     - 3.78
+     - 2.40
+     - 1.22
+     - 567
+     - 508
+     - 473
      - 1.32
-     - 1.24
+     - 1.25
    * - ss, 1.5 V, 125 C
-     - 4.43
-     - 3.10
-     - 2.43
-     - 1.10
-     - 770
-     - 686
-     - 608
-     - 1.07
+     - 4.45
+     - 3.27
+     - 2.22
+     - 1.06
+     - 757
+     - 673
+     - 578
+     - 1.09
      - 1.07
    * - ff, 1.95 V, -40 C
      - 1.79
-     - 1.49
-     - 0.80
-     - 0.47
-     - 1078
-     - 879
-     - 842
-     - 0.37
+     - 1.58
+     - 0.70
+     - 0.46
+     - 1038
+     - 884
+     - 850
+     - 0.38
      - 0.40
    * - ff, 1.95 V, 125 C
-     - 1.87
-     - 1.51
-     - 0.94
-     - 0.47
-     - 1265
-     - 951
-     - 879
-     - 0.30
-     - 0.40
+     - 1.88
+     - 1.61
+     - 0.84
+     - 0.46
+     - 1208
+     - 925
+     - 853
+     - 0.32
+     - 0.41
    * - sf, 1.5 V, -40 C
-     - 4.86
-     - 3.12
-     - 2.76
-     - 1.07
-     - 527
-     - 494
-     - 473
+     - 4.88
+     - 3.31
+     - 2.52
+     - 1.02
+     - 543
+     - 480
+     - 459
      - 1.13
-     - 1.07
+     - 1.08
    * - sf, 1.5 V, 125 C
      - 3.84
-     - 2.54
-     - 2.17
-     - 0.88
-     - 776
-     - 669
-     - 628
+     - 2.68
+     - 1.98
+     - 0.84
+     - 750
+     - 648
+     - 605
      - 0.82
      - 0.81
    * - fs, 1.5 V, -40 C
-     - 3.86
-     - 2.73
-     - 2.05
-     - 0.95
-     - 679
-     - 598
-     - 530
-     - 0.95
+     - 3.89
+     - 2.89
+     - 1.86
+     - 0.93
+     - 677
+     - 614
+     - 529
+     - 0.96
      - 0.91
    * - fs, 1.5 V, 125 C
-     - 3.39
-     - 2.55
-     - 1.87
-     - 0.92
-     - 846
-     - 732
-     - 561
-     - 0.67
-     - 0.79
+     - 3.40
+     - 2.70
+     - 1.69
+     - 0.89
+     - 822
+     - 713
+     - 543
+     - 0.68
+     - 0.81
 
 Access is from the clock's rising edge at half swing to the slowest dout at
 half swing. The rows bound access at ss only (6 ns in each mode) and the latch
-split at 100 mV everywhere. The self-timed mode saves 0.3 to 1.7 ns of access
+split at 100 mV everywhere. The self-timed mode saves 0.2 to 1.6 ns of access
 but no energy, because the bitline has swung most of the way when sen fires.
 
 Self-test
@@ -897,9 +924,11 @@ the layout:
        next read, and input_violations counts every address,
        data or self_timed change while pch_b is high, every such change within
        SETUP_NS (5 ns) before pch_b rises, every fall of we while wl_en is high
-       and every rise of we while sae is high, each also printed. An access
-       that such a change disturbs reads or writes an unknown word. Under
-       SYNTHESIS the module is an empty black box with the pins.
+       and every rise of we while sae is high, each also printed. we itself
+       rises and falls inside the access half by design, so only those two
+       edges of it are counted. An access that such a change disturbs reads
+       or writes an unknown word. Under SYNTHESIS the module is an empty
+       black box with the pins.
 
 The flat extraction of the whole macro with its wire capacitance, which the
 macro's own row simulates, comes from ``signoff extract signoff/macro.toml
@@ -987,7 +1016,7 @@ What is not covered
   top netlist, and only the macro's own row (macro_function) simulates the
   flat extraction of the whole drawn macro.
 - The self-timed mode misses the plan's targets of 2.5 ns access, 1.0 ns from
-  sen to dout and 0.22 mW at typical (3.58 ns, 1.24 ns and 0.295 mW), and a
+  sen to dout and 0.22 mW at typical (3.78 ns, 1.25 ns and 0.299 mW), and a
   first read after power-up in self-timed mode is not simulated.
 - The macro has no Liberty view. Its antenna and density checks were not run,
   and its supply straps were not checked for voltage drop or

@@ -78,7 +78,7 @@ FIGURES = (
 BENCHES = tuple(dict.fromkeys(figure.bench for figure in FIGURES))
 
 PASSIVES = ("The macro holds no resistor or capacitor of the kit (its only capacitors are the estimated wire of "
-            "the undrawn decoder and the extracted wire of the column and the replica column, whose rwl load is "
+            "the extracted wire of the column, the replica column and the decoder, whose rwl load is "
             "PMOS gates), so no crossing of passives against transistors applies.")
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -271,7 +271,7 @@ def table_text(results, passives=PASSIVES):
     paragraphs = INTRODUCTION + (
         "read_snm, write_margin and sa_offset run on the schematic bitcell and sense amplifier, as their rows "
         "do in the sign-off. read_access runs with the drawn column, extracted, in all 16 places, the drawn "
-        "replica column, extracted, and the schematic decoder, which is not drawn. Each line names the command "
+        "replica column and the drawn decoder, both extracted. Each line names the command "
         "and date of its run, and "
         "``make crossings`` runs them all again.",
     )

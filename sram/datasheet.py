@@ -148,7 +148,7 @@ def read_access(run, out):
         words = "chain" if mode == 0 else "self-timed"
         grid[0][column].set_title(f"{words}: reads of words 5 and 10, read access {access[mode]:.2f} ns", fontsize=9)
         grid[-1][column].set_xlabel("time (ns)")
-    figure.suptitle(f"ss, -40 C, 1.5 V, extracted column and replica, bit {stimulus.SENSED_COLUMN} "
+    figure.suptitle(f"ss, -40 C, 1.5 V, extracted column, replica and decoder, bit {stimulus.SENSED_COLUMN} "
                     "(access is the worst bit and polarity)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_read_access.png")

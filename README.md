@@ -98,9 +98,9 @@ The whole macro (layout/sram16x16.tcl) is assembled by abutment from the GDS of 
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 7ef8b65 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
+The figures below are from the clean-clone CI run of commit 6fcc460 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on signoff/column.toml, signoff/macro.toml, signoff/replica.toml and signoff/sram16x16.toml), with the kit's models at each corner. A run writes its table to build/signoff/NAME/spec/table.md and every value to spec/values.csv beside it. The corners are tt (1.8 V, 27 C), ss (1.5 V, -40 C), ff (1.95 V, 125 C), sf (1.5 V, 125 C) and fs (1.5 V, -40 C), and rows that ask for them add the other temperature end and supply.
 
-The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, the drawn replica column, also extracted, and the schematic decoder, which is not drawn. The sign-off's table writes "met on the schematic" for every row of sram16x16, because some blocks of each of its runs are schematics; the Source column below says what each figure really comes from. read_access, pattern and power run both modes in one run and print each mode's figures apart, so a self-timed row and its chain row come from the same runs.
+The cell margins, cell sigma and sense amplifier offset are judged on the schematic bitcell and sense amplifier. The macro benches (read access, pattern, power, standby and their project rows) run with the drawn column, extracted with wire capacitance, in all 16 places, and the drawn replica column and decoder, also extracted, under the top netlist. Only the whole macro's own row (signoff/macro.toml) simulates the flat extraction of the whole drawn macro. The sign-off's table writes "met on the schematic" for the rows of sram16x16 whose runs hold schematic blocks; the Source column below says what each figure really comes from. read_access, pattern and power run both modes in one run and print each mode's figures apart, so a self-timed row and its chain row come from the same runs.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -112,30 +112,32 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | write cell sigma of side 1 (0 written into q), 200 samples, fs, 1.5 V, both ends | at least 6 | 9.36 | fs, 125 C | schematic cell | met |
 | the same for side 2 (0 written into qb) | at least 6 | 9.67 | fs, 125 C | schematic cell | met |
 | sense amplifier offset sigma, 50 samples, every corner, both supplies and ends | at most 15 mV | 5.92 mV | fs, -40 C, 1.95 V | schematic sense amplifier | met |
-| read access, ss, 1.5 V, both ends, chain | at most 6 ns | 5.03 ns | ss, -40 C | extracted column and replica | met |
-| the same, self-timed | at most 6 ns | 3.58 ns | ss, -40 C | extracted column and replica | met |
-| checkerboard and inverse, bit errors, tt, each mode | 0 | 0 | tt | extracted column and replica | met |
-| the same at every corner, each mode | 0 | 0 | all five | extracted column and replica | met |
-| power, reads and writes alternating, tt, chain | at most 0.3 mW | 0.291 mW | tt | extracted column and replica | met |
-| the same, self-timed | at most 0.3 mW | 0.295 mW | tt | extracted column and replica | met |
-| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 4.17 uA | ff | extracted column and replica | met |
-| latch split at sen half swing, last column, every corner, both ends, chain | at least 100 mV | 527 mV | sf, -40 C | extracted column and replica | met |
-| the same, self-timed | at least 100 mV | 494 mV | sf, -40 C | extracted column and replica | met |
-| the same, self-timed, reading the weak cell (4.5 kit sigma weaker in read current) | at least 100 mV | 473 mV | sf, -40 C | extracted column and replica | met |
-| replica wordline after the read wordline, both at half swing, every corner, both ends | at least 0 ns | 0.139 ns | ff, 125 C | extracted replica, schematic decoder | met |
-| the last column's sen after sen_replica, both at half swing, every corner, both ends | at most 0.35 ns | 0.280 ns | ss, -40 C | extracted column and replica | met |
-| the same, ss, 1.5 V, -40 C only (the row the planted fault aims at) | at most 0.35 ns | 0.280 ns | ss, -40 C | extracted column and replica | met |
-| local we at 90 % after the written wordline at 10 %, last column, writes in both modes | at least 0.08 ns | 0.130 ns | ss, 125 C | extracted column, schematic decoder | met |
-| latch split, 3 mismatch samples, ff and fs, 1.95 V, -40 C, chain | at least 100 mV | 1008 mV | fs, sample 3 | extracted column and replica | met |
-| read access, the same samples, chain | at most 6 ns | 2.01 ns | fs, sample 1 | extracted column and replica | met |
-| latch split, 3 mismatch samples, ff, 1.95 V, -40 C, self-timed | at least 100 mV | 869 mV | ff, sample 1 | extracted column and replica | met |
-| the same, reading the weak cell | at least 100 mV | 820 mV | ff, sample 3 | extracted column and replica | met |
-| read access, the same samples, self-timed | at most 6 ns | 1.51 ns | ff, sample 3 | extracted column and replica | met |
-| dout changes during writes, both modes | 0 | 0 | every corner | extracted column and replica | met |
-| storage nodes at mid-rail at each macro bench's window, and at the first self-timed cycle | 0 | 0 | every run | extracted column and replica | met |
+| read access, ss, 1.5 V, both ends, chain | at most 6 ns | 5.05 ns | ss, -40 C | extracted column, replica and decoder | met |
+| the same, self-timed | at most 6 ns | 3.78 ns | ss, -40 C | extracted column, replica and decoder | met |
+| checkerboard and inverse, bit errors, tt, each mode | 0 | 0 | tt | extracted column, replica and decoder | met |
+| the same at every corner, each mode | 0 | 0 | all five | extracted column, replica and decoder | met |
+| power, reads and writes alternating, tt, chain | at most 0.3 mW | 0.293 mW | tt | extracted column, replica and decoder | met |
+| the same, self-timed | at most 0.3 mW | 0.299 mW | tt | extracted column, replica and decoder | met |
+| stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 4.17 uA | ff | extracted column, replica and decoder | met |
+| latch split at sen half swing, last column, every corner, both ends, chain | at least 100 mV | 543 mV | sf, -40 C | extracted column, replica and decoder | met |
+| the same, self-timed | at least 100 mV | 480 mV | sf, -40 C | extracted column, replica and decoder | met |
+| the same, self-timed, reading the weak cell (4.5 kit sigma weaker in read current) | at least 100 mV | 459 mV | sf, -40 C | extracted column, replica and decoder | met |
+| replica wordline after the read wordline, both at half swing, every corner, both ends | at least 0 ns | 0.135 ns | ff, 125 C | extracted column, replica and decoder | met |
+| the last column's sen after sen_replica, both at half swing, every corner, both ends | at most 0.35 ns | 0.277 ns | ss, -40 C | extracted column, replica and decoder | met |
+| the same, ss, 1.5 V, -40 C only (the row the planted fault aims at) | at most 0.35 ns | 0.277 ns | ss, -40 C | extracted column, replica and decoder | met |
+| local we at 90 % after the written wordline at 10 %, last column, writes in both modes | at least 0.08 ns | 0.118 ns | ss, 125 C | extracted column, replica and decoder | met |
+| latch split, 3 mismatch samples, ff and fs, 1.95 V, -40 C, chain | at least 100 mV | 964 mV | fs, sample 2 | extracted column, replica and decoder | met |
+| read access, the same samples, chain | at most 6 ns | 2.01 ns | fs, sample 1 | extracted column, replica and decoder | met |
+| latch split, 3 mismatch samples, ff, 1.95 V, -40 C, self-timed | at least 100 mV | 847 mV | ff, sample 1 | extracted column, replica and decoder | met |
+| the same, reading the weak cell | at least 100 mV | 838 mV | ff, sample 1 | extracted column, replica and decoder | met |
+| read access, the same samples, self-timed | at most 6 ns | 1.60 ns | ff, sample 3 | extracted column, replica and decoder | met |
+| dout changes during writes, both modes | 0 | 0 | every corner | extracted column, replica and decoder | met |
+| storage nodes at mid-rail at each macro bench's window, and at the first self-timed cycle | 0 | 0 | every run | extracted column, replica and decoder | met |
 | column alone: 0 and 1 written against the opposite data and read back, 50 MHz | 0 | 0 | every corner, both ends | extracted column | met |
 | column alone: sl against slb, bl against blb, wire, junction area and perimeter | at most 2 % | 0.36 % (sl wire) | every corner | extracted column | met |
 | replica alone: self-timed reads of a 0 and a 1 with writes between, through the schematic decoder beside one column | 0 errors | 0 | every corner, both ends | extracted replica and column | met |
+| whole drawn macro alone: two words written over their inverses and read in both modes, 50 MHz, bit errors | 0 | 0 | every corner at its own temperature | flat extraction of the whole macro | met |
+| decoder alone: wordlines that rise for the wrong address, fail to rise for their own, or rise with wl_en low, over all 16 addresses | 0 | 0 | every corner, both ends | extracted decoder, wordlines loaded by 16 extracted columns | met |
 | model read SNM against the transistors, 30 fresh samples, 1.2 to 1.95 V, every corner | at most 10 mV | 0.13 mV | ss, -40 C | model against schematic cell | met |
 | model write margin against the transistors, the same samples | at most 10 mV | 3.41 mV | ff, 125 C, 1.2 V | model against schematic cell | met |
 | model's zero-deviation read SNM against the read_snm deck, 1.5 V, every corner | within 1 mV | 0.001 mV | every corner | model against schematic cell | met |
@@ -145,13 +147,15 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | self-test bench: mismatches, missed faults, faults first seen in the wrong element, a second start after a failing run | 0 | 0 | | RTL (Icarus) | met |
 | self-test reset test: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | self-test reset test: a reset in a run, the run after it, start pulses while busy, also after a fail has latched | 0 | 0 | | RTL (Icarus) | met |
+| the controller on the Verilog view, March C- in each mode: failures, and input changes counted in the clean runs | 0 | 0 and 0 | | RTL and Verilog view (Icarus) | met |
+| the same, input changes counted when an address bit changes during a read's access half | at least 1 | 2 | | RTL and Verilog view (Icarus) | met |
 | self-test controller setup slack, 50 MHz, 5 % derate | at least 0 ns | 1.51 ns | slow (ss, -40 C, 1.44 V) | routed controller (OpenROAD, sky130hd) | met |
 | self-test controller hold slack | at least 0 ns | 0.155 ns | fast (ff, -40 C, 1.95 V) | routed controller | met |
 | self-test controller route and antenna violations | 0 | 0 | | routed controller | met |
 
-The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The write rows take each side alone in the same way: each side is its own cell, with its own draws and its own wordline, swept while the other wordline stays at 0 V. The worse of the two sides would read 11.05 and 10.43 at -40 and 125 C, about 1.1 times high (from the same 400 runs, by a script over their logs, not kept). The sizing study's linear estimate for the chosen cell is 9.99 at -40 C and 9.52 at 125 C, and the model's 9.98 at -40 C. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward, mbist_done_early, mbist_compare_skips_bit0 and mbist_fail_kept_on_start by bist_bench, mbist_start_clears_fail by bist_control, and self_timed_tied_low by sense_enable_lag_fault.
+The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The write rows take each side alone in the same way: each side is its own cell, with its own draws and its own wordline, swept while the other wordline stays at 0 V. The worse of the two sides would read 11.05 and 10.43 at -40 and 125 C, about 1.1 times high (from the same 400 runs, by a script over their logs, not kept). The sizing study's linear estimate for the chosen cell is 9.99 at -40 C and 9.52 at 125 C, and the model's 9.98 at -40 C. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/macro.toml ends SIGNOFF PASS: DRC, LVS and extraction of the whole macro and of the decoder, the LEF check of the whole macro, macro_function and decoder_function, and the decoder's layout fault rowdec_row6_pb_open (row 6's pb input left unconnected) caught by LVS. signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward, mbist_done_early, mbist_compare_skips_bit0 and mbist_fail_kept_on_start by bist_bench, mbist_start_clears_fail by bist_control, and self_timed_tied_low by sense_enable_lag_fault.
 
-The self-timed mode reads 1.45 ns faster than the chain at ss, 1.5 V, -40 C (3.58 against 5.03 ns), but it does not save power. Its sen comes 0.47 to 1.29 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.58 ns, 0.295 mW and 1.24 ns, each within the specification's limit where it has one. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
+The self-timed mode reads 1.27 ns faster than the chain at ss, 1.5 V, -40 C (3.78 against 5.05 ns), but it does not save power. Its sen comes 0.46 to 1.22 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.78 ns, 0.299 mW and 1.25 ns, each within the specification's limit where it has one. The drawn decoder added 0.002 mW in chain mode and 0.004 mW self-timed (0.291 and 0.295 mW with the schematic decoder in the run of 7ef8b65): en_row carries 24 fF of wire, switched twice a cycle, and the decoder's closing path grew to meet the write-close row (doc/design_notes.rst). The self-timed figure is 0.27 % under the 0.3 mW limit; the sense amplifier step in signoff/pending takes the written latch node's waste out. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
 
 ## Run time
 
@@ -159,18 +163,20 @@ Seconds a run in that CI run, from each run's files, with eight runs on the eigh
 
 | Bench | Runs in one signoff run | Seconds a run |
 |---|---|---|
-| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | 0.35 to 0.70 |
-| write_margin (nominal, and 200 samples at fs shared by both write cell sigma rows; a 10 mV and a 1 mV sweep a side) | 20 + 400 | 0.32 to 0.64 |
-| sa_offset (12 short transients in one run) | 1,000 | 1.4 to 2.9 |
-| read_access (8 cycles, both modes and the weak cell; nominal and the 6 mismatch samples) | 10 + 6 | 133 to 233 |
-| pattern (96 cycles, both modes, 300 ps step limit) | 5 | 946 to 1,006 |
-| power (18 cycles, both modes) | 1 | 284 |
-| standby (3 idle cycles) | 1 | 53 |
-| model (fit, 30 check samples of read and write, and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 144 to 165 |
-| bist_sim (both Icarus benches) | 1 | under 1 |
-| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 105 |
-| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 14 |
-| replica_rw (signoff/replica.toml) | 10 | under 22 |
+| read_snm (nominal and the 200 samples shared by the six cell sigma rows) | 10 + 2,000 | 0.36 to 0.78 |
+| write_margin (nominal, and 200 samples at fs shared by both write cell sigma rows; a 10 mV and a 1 mV sweep a side) | 20 + 400 | 0.30 to 0.69 |
+| sa_offset (12 short transients in one run) | 1,000 | 1.5 to 3.0 |
+| read_access (8 cycles, both modes and the weak cell; nominal and the 6 mismatch samples) | 10 + 6 | 127 to 228 |
+| pattern (96 cycles, both modes, 300 ps step limit) | 5 | 957 to 1,016 |
+| power (18 cycles, both modes) | 1 | 280 |
+| standby (3 idle cycles) | 1 | 55 |
+| model (fit, 30 check samples of read and write, and the read_snm deck, supplies down to 0.3 to 0.5 V) | 5 | 155 to 181 |
+| bist_sim (the three Icarus benches) | 1 | under 1 |
+| bist_flow (stock OpenROAD flow, 2 cores) | 1 | 101 |
+| column_rw and column_caps (signoff/column.toml) | 10 + 5 | under 18 |
+| replica_rw (signoff/replica.toml) | 10 | under 24 |
+| macro_rw (signoff/macro.toml: 6 cycles on the flat extraction of the whole macro, 300 ps step limit) | 5 | 111 to 122 |
+| decoder_rw (signoff/macro.toml: 16 addresses, 320 ns, extracted decoder and one extracted column for the load) | 10 | 12 to 19 |
 
 The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up and the unit tests), on 8 cores:
 
@@ -186,10 +192,13 @@ The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up
 | 8f8caef | 28 min 19 s | 195 | shared layout procs and helpers (geometry and figures unchanged), crossings and docs; every value in its values.csv equal to the run of 9cbeccc |
 | 7ef8b65 | 29 min 33 s | 201 | the write deck with one cell a side, 400 write runs for the two write cell sigma rows, three more self-test faults, and a narrower bracket for the offset bench; every other figure of the results table as in the run of 9cbeccc |
 | 88d6153 | 27 min 17 s | 184 | docs only; every value in its three values.csv files equal to the run of 7ef8b65 |
+| 6fcc460 | 32 min 33 s | 217 | the drawn decoder in every macro bench, the whole macro's configuration (DRC, LVS, extraction and LEF of the macro and the decoder, macro_function, decoder_function and a layout fault), the Verilog view's bench |
 
 The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
 
 The write cell sigma rows add 400 write_margin runs at fs. Each side is found by a 10 mV sweep and timed by a 1 mV sweep on the same grid, which brings 412 runs from 444 to 196 CPU s with every side margin equal to the full 1 mV sweep's, and the offset bench's bisection now starts from +-32 mV with ten halvings, which ends on the same 62.5 uV grid with every one of its 1,000 offsets equal and saves 286 of 2,093 CPU s (`signoff sim` of each bench, old and new decks side by side; doc/design_notes.rst has the runs). The step therefore adds no CPU by these measurements. The whole CI run of 7ef8b65 still took 6 CPU minutes more than that of 8f8caef, and we did not find where. By their files the pattern runs were faster than in the earlier table (946 to 1,006 s against 984 to 1,074 s) and the unchanged model runs slower (144 to 165 s of wall time a run, where the earlier table gave about 110 to 130 CPU s), so the spread between two runs of the same benches is of that order. The run of 88d6153, with the same benches and every value equal, took 184 CPU minutes.
+
+The whole macro's configuration costs about 12 CPU minutes: `signoff run signoff/macro.toml -j 8` took 141 s of wall time and 694 CPU s on its own (2026-12-26), of which the five macro_rw runs are 111 to 122 s each and the ten decoder_rw runs 12 to 19 s each in the CI run of 6fcc460. The macro benches did not get dearer with the extracted decoder in place of the schematic one (pattern 957 to 1,016 s a run against 946 to 1,006 s, read_access 127 to 228 s against 133 to 233 s). The CI run of 6fcc460 took 217 CPU minutes, 3 under the budget, which is within the spread seen between two runs of the same benches, so the next step must pay for all that it adds before it lands.
 
 ## Using it
 
