@@ -77,9 +77,9 @@ FIGURES = (
 )
 BENCHES = tuple(dict.fromkeys(figure.bench for figure in FIGURES))
 
-PASSIVES = ("The macro holds no resistor or capacitor of the kit (its only capacitors are the estimated wire of "
-            "the extracted wire of the column, the replica column and the decoder, whose rwl load is "
-            "PMOS gates), so no crossing of passives against transistors applies.")
+PASSIVES = ("The macro holds no resistor or capacitor of the kit (its only capacitors are the extracted wire "
+            "of the column, the replica column and the decoder, and the replica's rwl load is PMOS gates), so no "
+            "crossing of passives against transistors applies.")
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
