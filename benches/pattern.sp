@@ -12,8 +12,9 @@ sram16x16 pattern: checkerboard and its inverse written to every word and read b
 * run within 0.5%, where the trapezoidal rule at 100 ps is 10% off the split.
 * This bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into
 * each read, 4 ns or more after dout settles at any corner, so it runs at a
-* 300 ps step limit: at tt every figure and every sampled dout equal the
-* 100 ps run's, while dout crossings move by up to 4.5 %.
+* 1 ns step limit: at all five corners every figure and every sampled dout
+* equal those of the 300 ps runs, which matched the 100 ps runs at tt, for
+* about a tenth less CPU.
 .options klu noopiter method=gear
 
 * supplies, vdd_array tied to vdd
@@ -44,7 +45,7 @@ xmem a0 a1 a2 a3
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + $storage_nodes
-tran 10p 1930n 0 300p
+tran 10p 1930n 0 1n
 
 set wr_singlescale
 set wr_vecnames

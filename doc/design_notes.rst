@@ -187,6 +187,20 @@ CI over its CPU budget
    at 300 ps, its five runs cost 5,120 CPU s, and the CI run of 9cbeccc took
    198 CPU minutes.
 
+The whole macro at the edge of the CPU budget
+   The CI run of 6fcc460, the first with the whole macro's configuration and
+   the drawn decoder in every macro bench, took 217 CPU minutes, 3 under the
+   budget and within the spread between two runs of the same benches (184
+   and 201 before it). The pattern bench was run at a 1 ns step limit at all
+   five corners (``signoff sim signoff/sram16x16.toml pattern --samples 0``
+   on a copy of that tree, 2026-12-26) and compared by a script with that CI
+   run's 300 ps runs: every figure and all 2,048 sampled douts of each corner
+   are equal to the printed precision, and a run took 851 to 892 s against
+   957 to 1,016 s. The pattern bench now runs at 1 ns. On the first 250 ns
+   of the tt deck, run by hand three at a time, 300 ps took 298 CPU s, 1 ns
+   259 and 3 ns 285, and a reltol of 2e-3 or a trtol of 10 at 300 ps saved
+   nothing (273 and 276 against 276).
+
 Write cell sigma over the CPU budget
    The two write cell sigma rows add 400 write_margin runs at fs. With a
    1 mV sweep from 0 V to VDD + 0.6 V on each side, 412 runs cost 444 CPU s
