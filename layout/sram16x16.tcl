@@ -7,7 +7,6 @@
 set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
 
-set pitch 4.80
 set columns 16
 
 # The blocks share their subcells, drawn by the same procs, so each is read once.
@@ -37,7 +36,7 @@ proc width_of {cell} {
 }
 
 lassign [width_of rowdec] decoder_width decoder_height
-lassign [width_of column] column_width column_height
+lassign [width_of column] pitch column_height
 lassign [width_of replica] replica_width replica_height
 if {abs($decoder_height - $column_height) > 1e-6} {
     error "rowdec is $decoder_height um tall, the column $column_height um"
@@ -78,6 +77,18 @@ proc macro_pin {name layer x1 y1 x2 y2} {
     }
 }
 
+# a label of column bit, in the top's x and the column's own y (odd columns
+# are mirrored)
+proc column_label {bit net} {
+    lassign [label_box column $net] x1 y1 x2 y2
+    load sram16x16
+    if {$bit % 2} {
+        lassign [list [expr {$::pitch - $x2}] [expr {$::pitch - $x1}]] x1 x2
+    }
+    set x0 [expr {$::x_columns + $bit * $::pitch}]
+    return [list [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2]
+}
+
 # x of a metal2 pin at a block's bottom edge, in the top's coordinates
 proc pin_x {cell name x_origin} {
     lassign [label_box $cell $name] x1 y1 x2 y2
@@ -105,14 +116,9 @@ foreach net {a0 a1 a2 a3 wl_en} {
 
 # each column's din (metal4) and dout (metal2) down to the bottom edge
 for {set bit 0} {$bit < $columns} {incr bit} {
-    set x0 [expr {$x_columns + $bit * $pitch}]
     foreach {net layer} {din metal4 dout metal2} {
-        lassign [label_box column $net] x1 y1 x2 y2
-        load sram16x16
-        if {$bit % 2} {
-            lassign [list [expr {$pitch - $x2}] [expr {$pitch - $x1}]] x1 x2
-        }
-        macro_pin $net$bit $layer [expr {$x0 + $x1}] 0 [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+        lassign [column_label $bit $net] x1 y1 x2 y2
+        macro_pin $net$bit $layer $x1 0 $x2 [expr {$y0 + $y2}]
     }
 }
 
@@ -127,19 +133,12 @@ foreach net {pch_b we sae self_timed} {
 # edge, and its vdd_array strap (metal3) up to the top edge, over the empty
 # space beside the replica's upper half.
 for {set bit 0} {$bit < $columns} {incr bit} {
-    set x0 [expr {$x_columns + $bit * $pitch}]
-    foreach {net layer} {vdd metal4 vss metal4 vdd_array metal3} {
-        lassign [label_box column $net] x1 y1 x2 y2
-        load sram16x16
-        if {$bit % 2} {
-            lassign [list [expr {$pitch - $x2}] [expr {$pitch - $x1}]] x1 x2
-        }
-        if {$net eq "vdd_array"} {
-            macro_pin $net $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $replica_height}]
-        } else {
-            macro_pin $net $layer [expr {$x0 + $x1}] 0 [expr {$x0 + $x2}] [expr {$y0 + $y2}]
-        }
+    foreach {net layer} {vdd metal4 vss metal4} {
+        lassign [column_label $bit $net] x1 y1 x2 y2
+        macro_pin $net $layer $x1 0 $x2 [expr {$y0 + $y2}]
     }
+    lassign [column_label $bit vdd_array] x1 y1 x2 y2
+    macro_pin vdd_array metal3 $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $replica_height}]
 }
 
 # checks and output
