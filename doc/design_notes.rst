@@ -196,7 +196,10 @@ The whole macro at the edge of the CPU budget
    on a copy of that tree, 2026-12-26) and compared by a script with that CI
    run's 300 ps runs: every figure and all 2,048 sampled douts of each corner
    are equal to the printed precision, and a run took 851 to 892 s against
-   957 to 1,016 s. The pattern bench now runs at 1 ns. On the first 250 ns
+   957 to 1,016 s. The pattern bench now runs at 1 ns, and in the CI run of
+   6f6625f its runs took 941 to 973 s beside the other benches, with every
+   value of the four configurations equal, and the whole run 213 CPU
+   minutes. On the first 250 ns
    of the tt deck, run by hand three at a time, 300 ps took 298 CPU s, 1 ns
    259 and 3 ns 285, and a reltol of 2e-3 or a trtol of 10 at 300 ps saved
    nothing (273 and 276 against 276).

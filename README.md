@@ -193,12 +193,13 @@ The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up
 | 7ef8b65 | 29 min 33 s | 201 | the write deck with one cell a side, 400 write runs for the two write cell sigma rows, three more self-test faults, and a narrower bracket for the offset bench; every other figure of the results table as in the run of 9cbeccc |
 | 88d6153 | 27 min 17 s | 184 | docs only; every value in its three values.csv files equal to the run of 7ef8b65 |
 | 6fcc460 | 32 min 33 s | 217 | the drawn decoder in every macro bench, the whole macro's configuration (DRC, LVS, extraction and LEF of the macro and the decoder, macro_function, decoder_function and a layout fault), the Verilog view's bench |
+| 6f6625f | 32 min 28 s | 213 | shared layout procs (geometry unchanged), docs, crossings, and the pattern bench at a 1 ns step limit; every value in its four values.csv files equal to the run of 6fcc460 |
 
 The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. Since the whole macro's step it runs at a 1 ns step limit, where every figure and every sampled dout at all five corners equal the 300 ps runs' and a run costs about a tenth less (doc/design_notes.rst). The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
 
 The write cell sigma rows add 400 write_margin runs at fs. Each side is found by a 10 mV sweep and timed by a 1 mV sweep on the same grid, which brings 412 runs from 444 to 196 CPU s with every side margin equal to the full 1 mV sweep's, and the offset bench's bisection now starts from +-32 mV with ten halvings, which ends on the same 62.5 uV grid with every one of its 1,000 offsets equal and saves 286 of 2,093 CPU s (`signoff sim` of each bench, old and new decks side by side; doc/design_notes.rst has the runs). The step therefore adds no CPU by these measurements. The whole CI run of 7ef8b65 still took 6 CPU minutes more than that of 8f8caef, and we did not find where. By their files the pattern runs were faster than in the earlier table (946 to 1,006 s against 984 to 1,074 s) and the unchanged model runs slower (144 to 165 s of wall time a run, where the earlier table gave about 110 to 130 CPU s), so the spread between two runs of the same benches is of that order. The run of 88d6153, with the same benches and every value equal, took 184 CPU minutes.
 
-The whole macro's configuration costs about 12 CPU minutes: `signoff run signoff/macro.toml -j 8` took 141 s of wall time and 694 CPU s on its own (2026-12-26), of which the five macro_rw runs are 111 to 122 s each and the ten decoder_rw runs 12 to 19 s each in the CI run of 6fcc460. The macro benches did not get dearer with the extracted decoder in place of the schematic one (pattern 957 to 1,016 s a run against 946 to 1,006 s, read_access 127 to 228 s against 133 to 233 s). The CI run of 6fcc460 took 217 CPU minutes, 3 under the budget, which is within the spread seen between two runs of the same benches, so the next step must pay for all that it adds before it lands.
+The whole macro's configuration costs about 12 CPU minutes: `signoff run signoff/macro.toml -j 8` took 141 s of wall time and 694 CPU s on its own (2026-12-26), of which the five macro_rw runs are 111 to 122 s each and the ten decoder_rw runs 12 to 19 s each in the CI run of 6fcc460. The macro benches did not get dearer with the extracted decoder in place of the schematic one (pattern 957 to 1,016 s a run against 946 to 1,006 s, read_access 127 to 228 s against 133 to 233 s). The CI run of 6fcc460 took 217 CPU minutes, 3 under the budget, which is within the spread seen between two runs of the same benches. The pattern bench then moved to a 1 ns step limit (doc/design_notes.rst), and the CI run of 6f6625f took 213 CPU minutes with every value equal, its pattern runs 941 to 973 s. The next step must pay for all that it adds before it lands.
 
 ## Using it
 
