@@ -2,7 +2,7 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 WORDS = 16
@@ -98,13 +98,12 @@ def _standby():
 
 
 def _macro_rw():
-    # The first reads of read_access on the whole macro extracted flat: both
-    # words written over their inverses in chain mode, then read in each mode.
-    image = [0xAAAA] * WORDS
-    image[10] = 0x5555
-    cycles = (Cycle("write", 5, 0x5555), Cycle("write", 10, 0xAAAA), Cycle("read", 5), Cycle("read", 10),
-              Cycle("read", 5, 0, 1), Cycle("read", 10, 0, 1))
-    return Bench("macro_rw", tuple(image), 0xAAAA, cycles, window=2, self_timed_window=4, netlist="flat")
+    # read_access's writes and chain reads on the whole macro extracted flat,
+    # then the same reads self-timed
+    bench = _read_access()
+    chain = bench.cycles[:4]
+    cycles = chain + tuple(Cycle("read", cycle.address, 0, 1) for cycle in chain[2:])
+    return replace(bench, name="macro_rw", cycles=cycles, netlist="flat")
 
 
 BENCHES = {bench.name: bench for bench in (_read_access(), _pattern(), _power(), _standby(), _macro_rw())}
