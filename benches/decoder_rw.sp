@@ -77,18 +77,19 @@ alter cload_replica = $&load
 let load_ff = load*1e15
 echo "wordline_load_ff = $&load_ff"
 
-* Gear with a 100 ps step limit, as the macro benches. At ss, -40 C, with the
-* extracted column as load, a 20 ps limit moved the slowest wordline rise from
-* wl_en by 0.1 % and left every wordline's verdict the same.
+* Gear with a 100 ps step limit, as the macro benches. At ss, -40 C, on the
+* decoder as drawn now, a 20 ps limit moved the slowest wordline's rise and
+* fall from wl_en by 0.5 % and 0.6 % and left every verdict the same (the
+* CI run's deck with measures added, 2026-12-26).
 tran 10p 320n 0 100p
 
 * In each window the selected wordline must pass half swing while wl_en is
 * high, and no other may reach it. Every wordline must stay below half swing
 * until wl_en rises and from 2 ns after it falls, the datasheet's time from
 * wl_en falling to precharge. A wordline that breaks any of these counts once
-* in that window. At ss, -40 C, with the extracted column as load, the slowest
-* wordline passes half swing 0.73 ns after wl_en rises and 0.44 ns after it
-* falls. The masks pick the time points of each phase.
+* in that window. At ss, -40 C the slowest wordline passes half swing 1.01 ns
+* after wl_en rises and 0.47 ns after it falls, both at half swing (the same
+* run). The masks pick the time points of each phase.
 let half = v(vdd)[0]/2
 let wrong = 0
 foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

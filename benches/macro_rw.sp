@@ -7,7 +7,7 @@ sram16x16 whole macro extracted flat: two words written over their inverses and 
 * Solver and integration as in the other macro benches. The figures are counts
 * of dout levels sampled 9.5 and 19.9 ns into each read and of storage nodes
 * at the window starts, as in pattern, so this bench takes pattern's 300 ps
-* step limit. On the schematic at tt a 100 ps run gave the same counts, with
+* step limit. On the schematic at tt (2026-12-26) a 100 ps run gave the same counts, with
 * every sampled dout and storage node within 1 uV, for 90 CPU s against 72 s.
 .options klu noopiter method=gear
 
