@@ -201,12 +201,14 @@ Results
      - 0
      - every corner
      - extracted column, replica and decoder
-   * - power, reads and writes alternating, tt, 1.8 V, 27 C
+   * - power, reads and writes alternating, each word written over its
+       inverse and then read back, address and data changing at 15 ns of the
+       cycle before, tt, 1.8 V, 27 C
      - at most 0.3 mW
      - 0.293 mW
      - tt
      - extracted column, replica and decoder
-   * - the same, self-timed
+   * - the same pattern, self-timed
      - at most 0.3 mW
      - 0.299 mW
      - tt
@@ -305,6 +307,10 @@ bit wrong. The decoder alone, extracted and loaded on every wordline by 16
 extracted columns' load, raises each address's own wordline and no other
 (decoder_function, every corner, both ends). The README lists every row with
 its run.
+
+Reads of a word other than the one just written change the address every
+cycle, and with every bit turning they take the self-timed mode over 0.3 mW.
+No bench of this project runs that pattern.
 
 Bitcell
 -------
@@ -1028,6 +1034,9 @@ What is not covered
   only the read surfaces are fitted, are checked by no row.
 - Noise of the sense amplifier is not simulated (ngspice's devices are silent
   in transient), and its offset rows cover mismatch only.
-- Every row of the specification is met. signoff/pending lists the sense
+- Every row of the specification is met, the power row on the power bench's
+  pattern, in which each word is written over its inverse and then read back.
+  In self-timed mode, reads of a word other than the one just written, with
+  every bit turning, exceed 0.3 mW. signoff/pending lists the sense
   amplifier's isolation devices, which stay open in writes, and the first
   reads after power-up, which are not simulated.

@@ -368,3 +368,9 @@ what was done about it, and the test or run that covers it now.
      - bist_bench and bist_control, with the planted faults
        mbist_compare_skips_bit0, mbist_fail_kept_on_start and
        mbist_start_clears_fail (tests/faults/)
+   * - 39
+     - The power rows named no pattern. Reads of a word other than the one
+       just written take self-timed power over 0.3 mW.
+     - moderate
+     - The documents name the bench's pattern and this case.
+     - README and datasheet power rows

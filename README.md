@@ -116,8 +116,8 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 | the same, self-timed | at most 6 ns | 3.78 ns | ss, -40 C | extracted column, replica and decoder | met |
 | checkerboard and inverse, bit errors, tt, each mode | 0 | 0 | tt | extracted column, replica and decoder | met |
 | the same at every corner, each mode | 0 | 0 | all five | extracted column, replica and decoder | met |
-| power, reads and writes alternating, tt, chain | at most 0.3 mW | 0.293 mW | tt | extracted column, replica and decoder | met |
-| the same, self-timed | at most 0.3 mW | 0.299 mW | tt | extracted column, replica and decoder | met |
+| power, reads and writes alternating, each word written over its inverse and then read back, address and data changing at 15 ns of the cycle before, tt, 1.8 V, 27 C, chain | at most 0.3 mW | 0.293 mW | tt | extracted column, replica and decoder | met |
+| the same pattern, self-timed | at most 0.3 mW | 0.299 mW | tt | extracted column, replica and decoder | met |
 | stretch: array standby current, ff, 1.95 V, 125 C | at most 5 uA | 4.17 uA | ff | extracted column, replica and decoder | met |
 | latch split at sen half swing, last column, every corner, both ends, chain | at least 100 mV | 543 mV | sf, -40 C | extracted column, replica and decoder | met |
 | the same, self-timed | at least 100 mV | 480 mV | sf, -40 C | extracted column, replica and decoder | met |
@@ -155,7 +155,7 @@ The cell margins, cell sigma and sense amplifier offset are judged on the schema
 
 The cell sigma figures are mean over standard deviation. The locked rows take the smaller of the two lobes of each sample, whose spread is skewed, and the per-lobe rows take each lobe alone, which is what sets the yield. The write rows take each side alone in the same way: each side is its own cell, with its own draws and its own wordline, swept while the other wordline stays at 0 V. The worse of the two sides would read 11.05 and 10.43 at -40 and 125 C, about 1.1 times high (from the same 400 runs, by a script over their logs, not kept). The sizing study's linear estimate for the chosen cell is 9.99 at -40 C and 9.52 at 125 C, and the model's 9.98 at -40 C. signoff/column.toml and signoff/replica.toml end SIGNOFF PASS (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and their rows; the column's layout fault is caught). signoff/macro.toml ends SIGNOFF PASS: DRC, LVS and extraction of the whole macro and of the decoder, the LEF check of the whole macro, macro_function and decoder_function, and the decoder's layout fault rowdec_row6_pb_open (row 6's pb input left unconnected) caught by LVS. signoff/sram16x16.toml ends SIGNOFF PASS with its planted faults caught: pullup_oversized by write_margin, pulldown_narrow by model_lobe_sigma, mbist_element5_upward, mbist_done_early, mbist_compare_skips_bit0 and mbist_fail_kept_on_start by bist_bench, mbist_start_clears_fail by bist_control, and self_timed_tied_low by sense_enable_lag_fault.
 
-The self-timed mode reads 1.27 ns faster than the chain at ss, 1.5 V, -40 C (3.78 against 5.05 ns), but it does not save power. Its sen comes 0.46 to 1.22 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.78 ns, 0.299 mW and 1.25 ns, each within the specification's limit where it has one. The drawn decoder added 0.002 mW in chain mode and 0.004 mW self-timed (0.291 and 0.295 mW with the schematic decoder in the run of 7ef8b65): en_row carries 24 fF of wire, switched twice a cycle, and the decoder's closing path grew to meet the write-close row (doc/design_notes.rst). The self-timed figure is 0.27 % under the 0.3 mW limit; the sense amplifier step in signoff/pending takes the written latch node's waste out. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
+The self-timed mode reads 1.27 ns faster than the chain at ss, 1.5 V, -40 C (3.78 against 5.05 ns), but it does not save power. Its sen comes 0.46 to 1.22 ns after the wordline, and by then the low bitline has swung most of the way down, so the self-timed read spends about what a chain read does, and the replica's own bitline swings fully on top. The plan's targets for the self-timed mode (2.5 ns, 0.22 mW and 1.0 ns from sen to dout at ss, -40 C) were not reached: the figures are 3.78 ns, 0.299 mW and 1.25 ns, each within the specification's limit where it has one. The drawn decoder added 0.002 mW in chain mode and 0.004 mW self-timed (0.291 and 0.295 mW with the schematic decoder in the run of 7ef8b65): en_row carries 24 fF of wire, switched twice a cycle, and the decoder's closing path grew to meet the write-close row (doc/design_notes.rst). The self-timed figure is 0.27 % under the 0.3 mW limit on the power bench's pattern. Reads of a word other than the one just written change the address every cycle, and with every bit turning they take the self-timed mode over 0.3 mW. No bench of this project runs that pattern. The sense amplifier step in signoff/pending takes the written latch node's waste out. Power in chain mode rose from 0.278 mW in the landing before the replica to 0.291 mW, all of it on vdd (0.188 to 0.200 mW) while vdd_array stayed at 0.091 mW; the rise was not split further by block. The chain's read access at ss, -40 C rose from 4.91 to 5.03 ns, and t_wl_sen_ns there from 2.61 to 2.67 ns, once the sense amplifier's sen driver became a NAND2 with a 2.0 um second pull-up. doc/design_notes.rst has the replica's choices and the tracking of both modes by corner. The model's figures at every corner and its comparison with the 200-sample rows are in doc/datasheet.rst, and the sizing study's own figures in doc/sizing_study.rst.
 
 ## Run time
 
@@ -232,7 +232,7 @@ Only a run that ends with SIGNOFF PASS is signed off. Until the items in signoff
 
 ## Open items
 
-Every row and part of the specification is built and met, and so is every row of the self-timed mode, of the write cell sigma and of the whole drawn macro. signoff/pending lists what is still open: the sense amplifier held off the bitlines in writes, and the first reads after power-up, which are not built yet. What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
+Every row and part of the specification is built and met, and so is every row of the self-timed mode, of the write cell sigma and of the whole drawn macro. The power row is met on the power bench's pattern, in which each word is written over its inverse and then read back. In self-timed mode, reads of a word other than the one just written, with every bit turning, exceed 0.3 mW. signoff/pending lists what is still open: the sense amplifier held off the bitlines in writes, and the first reads after power-up, which are not built yet. What the datasheet does not cover is listed in its last section. CI prints signoff/pending at its start and end.
 
 ## Documents
 
