@@ -196,6 +196,7 @@ The whole of each clean-clone CI run (`bash .ci/run` with the apt and pip set-up
 | 6f6625f | 32 min 28 s | 213 | shared layout procs (geometry unchanged), docs, crossings, and the pattern bench at a 1 ns step limit; every value in its four values.csv files equal to the run of 6fcc460 |
 | 5282831 | 32 min 01 s | 210 | the top layout script's labels mirrored in one place (geometry and LEF unchanged) and docs; every value in its four values.csv files equal to the run of 6fcc460 |
 | fbad7dd | 32 min 13 s | 212 | macro_rw's cycle list taken from read_access's (generated files unchanged); every value in its four values.csv files equal to the run of 6fcc460 |
+| 5c162b4 | 30 min 05 s | 197 | docs only (the power rows' pattern); its read SNM, offset, read access and power figures equal to the results table's |
 
 The five pattern runs are the long pole. With both modes they hold 96 cycles instead of 64, and the replica and the mode select make a cycle about a fifth dearer, so at the 100 ps step limit of the other macro benches the five runs cost 7,085 CPU s in a whole run of the same tree (`make test`, 2026-12-26) and a whole CI run would have come to about 230 CPU minutes, past the 220 that a two-core machine allows within CI's 120 minutes. The pattern bench's figures are counts of dout levels sampled 9.5 and 19.9 ns into each read, so it runs at a 300 ps step limit: in the CI run of 9cbeccc every pattern figure at all five corners equals the 100 ps run's, and at tt every sampled dout equals it too, while dout crossings moved by up to 4.5 % (a 100 ps and a 300 ps run of the tt deck compared by a script, not kept). The five runs then cost 5,120 CPU s. Since the whole macro's step it runs at a 1 ns step limit, where every figure and every sampled dout at all five corners equal the 300 ps runs' and a run costs about a tenth less (doc/design_notes.rst). The other macro benches keep the 100 ps limit, because at 150 ps the latch split already moved by 2.8 % (read_access on the schematic column at tt, 1.5 V, -40 C, compared by the same kind of script). Each macro bench's `minutes` in signoff/sram16x16.toml is 2.2 to 4.5 times its slowest run in the CI run.
 
